@@ -1,0 +1,63 @@
+wdac headroom of the unit sources and the folding node
+.option reltol=1e-3
+.param prf=-10
+.param vrf={2*sqrt(2*50*1e-3*10**(prf/10))}
+
+* SUPPLIES AND BIAS
+VDDA vdda 0 {vdd}
+VBENCH vbench 0 {vdd}
+IBIAS vbench ibias 10u
+XBIAS ibias vbp vg nbias isat vdda 0 bias
+XSAT ifip ifin ifqp ifqn isat nbias sat vdda 0 satdet
+
+* RF, 50 OHM
+VRF rfs 0 sin(0 {vrf} 500meg 0 0 0)
+RRF rfs rf 50
+
+* LO
+VLOIP loip_s 0 pulse(0 {vdd} 0 80p 80p 0.92n 2n)
+VLOIN loin_s 0 pulse({vdd} 0 0 80p 80p 0.92n 2n)
+VLOQP loqp_s 0 pulse(0 {vdd} 0.5n 80p 80p 0.92n 2n)
+VLOQN loqn_s 0 pulse({vdd} 0 0.5n 80p 80p 0.92n 2n)
+RLOIP loip_s loip 50
+RLOIN loin_s loin 50
+RLOQP loqp_s loqp 50
+RLOQN loqn_s loqn 50
+
+* CONTROLS, EVERY SLICE ON
+VON on 0 {vdd}
+VOFF off 0 0
+VBIF bif 0 {vdd}
+VRSN rs_n 0 {vdd}
+
+* WINDOW DAC WITH ITS LOADS
+XWDAC rf on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on vbp vg fp fn vdda 0 wdac
+XMIXI fp fn loip loin off on on ifip ifin vdda 0 mixer
+XMIXQ fp fn loqp loqn off on on ifqp ifqn vdda 0 mixer
+XCDACI ifip ifin topip topin bif off rs_n off off off off off off off off vdda 0 cdac
+XCDACQ ifqp ifqn topqp topqn bif off rs_n off off off off off off off off vdda 0 cdac
+.ic v(ifip)={vdd-0.2} v(ifin)={vdd-0.2} v(ifqp)={vdd-0.2} v(ifqn)={vdd-0.2}
+
+.control
+save v(vdda) v(xwdac.xs0.u) v(xwdac.xs0.s) v(xwdac.xs30.u) v(xwdac.xs30.s) v(fp) v(fn) v(xwdac.rfg) v(xwdac.rfr)
+op
+let vdsat_source = @n.xwdac.xs0.xmu.nsg13_lv_pmos[vdss]
+let vdsat_pair = @n.xwdac.xs0.xmp.nsg13_lv_pmos[vdss]
+set vdsat_source = $&vdsat_source
+set vdsat_pair = $&vdsat_pair
+foreach level 10 5
+  alterparam prf=-$level
+  reset
+  tran 20p 24n 0 20p
+  let vds_source = vecmin(v(vdda) - v(xwdac.xs0.u))
+  let vds_pair = vecmin(v(xwdac.xs0.s) - v(fp))
+  let vds_pair_n = vecmin(v(xwdac.xs0.s) - v(fn))
+  let source_margin = vds_source - $vdsat_source
+  let fold_p = vds_pair - $vdsat_pair
+  let fold_n = vds_pair_n - $vdsat_pair
+  let fold_margin = fold_p * (fold_p le fold_n) + fold_n * (fold_p gt fold_n)
+  echo "source_margin_v_m$level = $&source_margin"
+  echo "fold_margin_v_m$level = $&fold_margin"
+end
+.endc
+.end

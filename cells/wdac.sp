@@ -1,0 +1,76 @@
+.subckt wdac RF T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 VBP VG FP FN VDDA VSSA
+
+* RF TERMINATION AND COUPLING
+XRT RF VSSA VSSA rppd w=10u l=1.6u b=0                   $ 50 ohm to match the 50 ohm source
+XCP RF RFG cap_cmim w=50u l=50u                          $ about 3.8 pF, so the gate load that changes with the code (about 60 fF) moves the gain by under 0.3 dB
+XCN VSSA RFR cap_cmim w=50u l=50u                        $ matches the RFG side so both gate nodes see one impedance
+XRGP VG RFG VSSA rppd w=0.5u l=96u b=0                   $ 50 kohm, corner below 2 MHz with 2 pF
+XRGN VG RFR VSSA rppd w=0.5u l=96u b=0
+XWRFG RFG VSSA cparasitic c=25f                          $ gate bus over 31 slices
+XWRFR RFR VSSA cparasitic c=25f
+
+* SHARED DUMMY PAIR
+* Takes the current of every slice that is off and splits it evenly between FP and FN,
+* so the folding diodes, mirrors and quads keep one bias at every code.
+XMDP FP VG SD SD sg13_lv_pmos w=31u l=0.5u ng=31      $ 31 slices in one device, so its density never exceeds a slice's
+XMDN FN VG SD SD sg13_lv_pmos w=31u l=0.5u ng=31
+XWSD SD VSSA cparasitic c=20f                            $ dummy source rail along the array
+
+* FOLDING DIODES
+XMFP FP FP VSSA VSSA sg13_lv_nmos w=40u l=0.5u ng=40    $ 40 fingers of 1 um, a mirror half is one finger; the 1/40 ratio lands near k/2 = 1/32 once the mirror drains sit 0.4 V higher
+XMFN FN FN VSSA VSSA sg13_lv_nmos w=40u l=0.5u ng=40
+XWFP FP VSSA cparasitic c=30f                            $ drain bus of 31 slices and the mirror gates
+XWFN FN VSSA cparasitic c=30f
+
+* UNIT SLICES
+* One instance per slice, never m=, so each draws its own mismatch.
+XS0 T0 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS1 T1 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS2 T2 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS3 T3 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS4 T4 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS5 T5 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS6 T6 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS7 T7 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS8 T8 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS9 T9 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS10 T10 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS11 T11 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS12 T12 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS13 T13 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS14 T14 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS15 T15 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS16 T16 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS17 T17 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS18 T18 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS19 T19 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS20 T20 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS21 T21 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS22 T22 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS23 T23 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS24 T24 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS25 T25 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS26 T26 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS27 T27 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS28 T28 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS29 T29 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+XS30 T30 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+.ends wdac
+
+.subckt wdac_slice T RFG RFR VBP SD FP FN VDDA VSSA
+* CODE DRIVER
+XMDN1 TB T VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u          $ minimum drivers, the code moves every 62.5 ns
+XMDP1 TB T VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMDN2 TD TB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMDP2 TD TB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+
+* UNIT SOURCE AND STEERING
+XMU U VBP VDDA VDDA sg13_lv_pmos w=4u l=1u                $ 5 uA, long for matching, VDSAT about 0.1 V
+XMSA U TB S S sg13_lv_pmos w=1u l=0.13u                  $ to the own pair while T is high
+XMSD U TD SD SD sg13_lv_pmos w=1u l=0.13u                $ to the dummy pair while T is low
+
+* INPUT PAIR
+* The n-well is tied to the slice source, so the pair has no body effect.
+XMP FP RFG S S sg13_lv_pmos w=1u l=0.5u                  $ gm/Id about 10 at 2.5 uA, 90 mV drive steers about 45 percent
+XMN FN RFR S S sg13_lv_pmos w=1u l=0.5u
+.ends wdac_slice

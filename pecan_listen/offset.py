@@ -1,0 +1,230 @@
+import os
+import sys
+from pathlib import Path
+
+from . import ngspice
+
+HANN = [0, 1, 2, 4, 6, 8, 11, 14, 17, 20, 23, 25, 27, 29, 30, 31,
+        31, 30, 29, 27, 25, 23, 20, 17, 14, 11, 8, 6, 4, 2, 1, 0]
+UNIT_CAP = 12.5e-15
+SIDE_CAP = 2048 * UNIT_CAP
+DROP = 0.37           # common-mode IF drop over a window at typical
+SETTLE = 8e-9
+DWELL = 4e-9          # one window step, time-compressed
+RAMP_MV = 5.0
+RAMP_DECISIONS = 100
+CLOCK_PERIOD = 31.25e-9
+
+# MODES
+# name: (LO frequency, window length, INTH level as a fraction of vdd)
+MODES = {
+    "500k": (500e6, 2e-6, 1.0),
+    "250k": (1e9, 4e-6, 0.0),
+}
+
+# HALF WINDOWS
+# name: (mode, half, CHOP level)
+SEGMENTS = {
+    "500k_first": ("500k", 0, 0),
+    "500k_second": ("500k", 1, 1),
+    "500k_second_unchopped": ("500k", 1, 0),
+    "250k_first": ("250k", 0, 0),
+    "250k_second": ("250k", 1, 1),
+}
+
+
+def includes(root, header, netlist):
+    return [f".include {header}", f".include {netlist}"]
+
+
+def mixer_deck(root, header, netlist, mode, half, chop):
+    frequency, _, inth = MODES[mode]
+    period = 1 / frequency
+    edge = 80e-12
+    codes = HANN[16 * half:16 * half + 16]
+    # IF held at the mean level of that half of the real window
+    if_level = f"{{vdd-{DROP * (0.25 + 0.5 * half):.4f}}}"
+    lines = ["mixer imbalance over a time-compressed half window"]
+    lines += includes(root, header, netlist)
+    lines += [
+        ".option reltol=1e-3",
+        "",
+        "* SUPPLIES AND BIAS",
+        "VDDA vdda 0 {vdd}",
+        "VBENCH vbench 0 {vdd}",
+        "IBIAS vbench ibias 10u",
+        "XBIAS ibias vbp vg nbias isat vdda 0 bias",
+        "XSAT ifip ifin ifqp ifqn isat nbias sat vdda 0 satdet",
+        "",
+        "* NO RF, 50 OHM SOURCE",
+        "RRF rf 0 50",
+        "",
+        "* LO",
+        f"VLOIP loip_s 0 pulse(0 {{vdd}} 0 {edge} {edge} {period / 2 - edge:.6g} {period:.6g})",
+        f"VLOIN loin_s 0 pulse({{vdd}} 0 0 {edge} {edge} {period / 2 - edge:.6g} {period:.6g})",
+        f"VLOQP loqp_s 0 pulse(0 {{vdd}} {period / 4:.6g} {edge} {edge} {period / 2 - edge:.6g} {period:.6g})",
+        f"VLOQN loqn_s 0 pulse({{vdd}} 0 {period / 4:.6g} {edge} {edge} {period / 2 - edge:.6g} {period:.6g})",
+        "RLOIP loip_s loip 50",
+        "RLOIN loin_s loin 50",
+        "RLOQP loqp_s loqp 50",
+        "RLOQN loqn_s loqn 50",
+        "",
+        "* CONTROLS",
+        "VINT int 0 {vdd}",
+        f"VINTH inth 0 {{{inth}*vdd}}",
+        f"VCHOP chop 0 {{{chop}*vdd}}",
+        "VBIF bif 0 {vdd}",
+        "VENN en_n 0 0",
+        "VRSN rs_n 0 {vdd}",
+        "VD d0 0 0",
+    ]
+    for line in range(31):
+        points = ["0", "0" if codes[0] <= line else "{vdd}"]
+        for step, code in enumerate(codes[1:], start=1):
+            time = SETTLE + step * DWELL
+            before = "{vdd}" if codes[step - 1] > line else "0"
+            after = "{vdd}" if code > line else "0"
+            points += [f"{time:.6g}", before, f"{time + 100e-12:.6g}", after]
+        lines.append(f"VT{line} t{line}_s 0 pwl({' '.join(points)})")
+        lines.append(f"RT{line} t{line}_s t{line} 100")
+    window = " ".join(f"t{line}" for line in range(31))
+    stop = SETTLE + 16 * DWELL
+    lines += [
+        "",
+        "* WINDOW DAC, MIXERS AND THEIR ARRAYS",
+        f"XWDAC rf {window} vbp vg fp fn vdda 0 wdac",
+        "XMIXI fp fn loip loin chop int inth mip min vdda 0 mixer",
+        "XMIXQ fp fn loqp loqn chop int inth mqp mqn vdda 0 mixer",
+        "VSIP mip ifip 0",
+        "VSIN min ifin 0",
+        "VSQP mqp ifqp 0",
+        "VSQN mqn ifqn 0",
+        "XCDACI ifip ifin topip topin bif en_n rs_n d0 d0 d0 d0 d0 d0 d0 d0 vdda 0 cdac",
+        "XCDACQ ifqp ifqn topqp topqn bif en_n rs_n d0 d0 d0 d0 d0 d0 d0 d0 vdda 0 cdac",
+        f".ic v(ifip)={if_level} v(ifin)={if_level} v(ifqp)={if_level} v(ifqn)={if_level}",
+        "",
+        ".control",
+        "save i(vsip) i(vsin) i(vsqp) i(vsqn)",
+        f"tran 100p {stop:.6g} 0 100p",
+        f"meas tran charge_ip integ i(vsip) from={SETTLE:.6g} to={stop:.6g}",
+        f"meas tran charge_in integ i(vsin) from={SETTLE:.6g} to={stop:.6g}",
+        f"meas tran charge_qp integ i(vsqp) from={SETTLE:.6g} to={stop:.6g}",
+        f"meas tran charge_qn integ i(vsqn) from={SETTLE:.6g} to={stop:.6g}",
+    ]
+    for name in ("charge_ip", "charge_in", "charge_qp", "charge_qn"):
+        lines.append(f'echo "result {name} = $&{name}"')
+    lines += ["rusage all", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def comparator_deck(root, header, netlist, vdd):
+    span = RAMP_MV * 1e-3
+    ramp_end = CLOCK_PERIOD + RAMP_DECISIONS * CLOCK_PERIOD
+    common = 0.95
+    lines = ["comparator offset by a slow ramp"]
+    lines += includes(root, header, netlist)
+    lines += [
+        ".option reltol=1e-3",
+        "VDDA vdda 0 {vdd}",
+        "",
+        "* CLOCK",
+        f"VCLK clks 0 pulse(0 {{vdd}} {CLOCK_PERIOD / 2:.6g} 0.2n 0.2n {CLOCK_PERIOD / 2 - 0.2e-9:.6g} {CLOCK_PERIOD:.6g})",
+        "RCLK clks clkc 100",
+        "",
+        "* RAMP ON THE TOP PLATES",
+        f"VINP srcp 0 pwl(0 {common - span / 2} {CLOCK_PERIOD:.6g} {common - span / 2} {ramp_end:.6g} {common + span / 2})",
+        f"VINN srcn 0 pwl(0 {common + span / 2} {CLOCK_PERIOD:.6g} {common + span / 2} {ramp_end:.6g} {common - span / 2})",
+        "RSP srcp inp 100",
+        "RSN srcn inn 100",
+        "CTP inp 0 25.6p",
+        "CTN inn 0 25.6p",
+        "",
+        "* BOTH COMPARATORS, EACH DRIVING A GATE",
+        "XCMPI inp inn clkc outi vdda 0 comparator",
+        "XCMPQ inp inn clkc outq vdda 0 comparator",
+        "XLIN outib outi 0 0 sg13_lv_nmos w=0.5u l=0.13u",
+        "XLIP outib outi vdda vdda sg13_lv_pmos w=1u l=0.13u",
+        "XLQN outqb outq 0 0 sg13_lv_nmos w=0.5u l=0.13u",
+        "XLQP outqb outq vdda vdda sg13_lv_pmos w=1u l=0.13u",
+        "",
+        ".control",
+        "save v(outi) v(outq)",
+        f"tran 2n {ramp_end + CLOCK_PERIOD:.6g}",
+        # The first decision is skipped because OUT starts from the latch's power-up state.
+        f"let period = {CLOCK_PERIOD:.6g}",
+    ]
+    for path in ("i", "q"):
+        lines += [
+            f"let high = (time ge period * 1.5) and (v(out{path}) gt {vdd / 2:.4g})",
+            "let first = vecmin(time * high + 1 * (1 - high))",
+            "let decision = floor(first / period - 0.5) + 0.5",
+            f"let vos_{path} = -{RAMP_MV} + {2 * RAMP_MV} * (decision * period - period) / {RAMP_DECISIONS * CLOCK_PERIOD:.6g}",
+            f'echo "result vos_{path} = $&vos_{path}"',
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def mixer_lsb(charges, window, vdd):
+    """Differential IF voltage of one path, in LSB, from the charge of a compressed half window."""
+    scale = (window / 2) / (16 * DWELL)
+    lsb = vdd / 1024
+    return {
+        "i": (charges["charge_ip"] - charges["charge_in"]) * scale / SIDE_CAP / lsb,
+        "q": (charges["charge_qp"] - charges["charge_qn"]) * scale / SIDE_CAP / lsb,
+    }
+
+
+def combine(comparator_mv, halves, vdd):
+    """Worst path and mode of |comparator| + |mixer|, in LSB, with the unchopped diagnostic."""
+    lsb_mv = vdd / 1024 * 1e3
+    result = {}
+    worst = 0.0
+    for mode, (_, window, _) in MODES.items():
+        first = mixer_lsb(halves[f"{mode}_first"], window, vdd)
+        second = mixer_lsb(halves[f"{mode}_second"], window, vdd)
+        for path in ("i", "q"):
+            mixer = first[path] + second[path]
+            result[f"mixer_{path}_{mode}_lsb"] = mixer
+            total = abs(comparator_mv[path]) / lsb_mv + abs(mixer)
+            worst = max(worst, total)
+    unchopped_second = mixer_lsb(halves["500k_second_unchopped"], MODES["500k"][1], vdd)
+    first = mixer_lsb(halves["500k_first"], MODES["500k"][1], vdd)
+    for path in ("i", "q"):
+        result[f"mixer_{path}_unchopped_lsb"] = first[path] + unchopped_second[path]
+        result[f"comparator_{path}_lsb"] = comparator_mv[path] / lsb_mv
+    result["offset_lsb"] = worst
+    return result
+
+
+def main():
+    root = Path.cwd()
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    work = os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not (header and netlist and work and vdd):
+        print("offset: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
+        return 2
+    vdd = float(vdd)
+    try:
+        folder = Path(work) / "comparator"
+        process, log = ngspice.start(comparator_deck(root, header, netlist, vdd), folder)
+        raw = ngspice.finish(process, log, folder, ["vos_i", "vos_q"])
+        comparator_mv = {"i": raw["vos_i"], "q": raw["vos_q"]}
+        halves = {}
+        for name, (mode, half, chop) in SEGMENTS.items():
+            folder = Path(work) / name
+            process, log = ngspice.start(mixer_deck(root, header, netlist, mode, half, chop), folder)
+            halves[name] = ngspice.finish(process, log, folder,
+                                          ["charge_ip", "charge_in", "charge_qp", "charge_qn"])
+    except ngspice.SimulationError as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
+    for name, value in combine(comparator_mv, halves, vdd).items():
+        print(f"{name} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,114 @@
+import math
+
+import pytest
+
+from pecan_listen import figures
+
+
+def reading(code_i, code_q, ovf=0.0):
+    return {"code_i": code_i, "code_q": code_q, "ovf": ovf}
+
+
+QUIET = reading(127, 129)
+
+
+def test_tone_subtracts_quiet_codes():
+    # 3-4-5 triangle around the no-input codes
+    assert figures.tone_lsb(reading(127 + 30, 129 - 40), QUIET) == pytest.approx(50.0)
+
+
+def test_tone_catches_factor_of_two_and_sign():
+    tone = figures.tone_lsb(reading(127 + 60, 129), QUIET)
+    assert tone == pytest.approx(60.0)
+    assert tone != pytest.approx(120.0)
+    # a sign error in the subtraction would read 127 + 60 + 127
+    assert figures.tone_lsb(reading(127 - 60, 129), QUIET) == pytest.approx(60.0)
+
+
+def test_rejection_known_ratio():
+    on = reading(127 + 90, 129)
+    off = reading(127 + 3, 129 - 1)
+    expected = 10 * math.log10(90 ** 2 / (3 ** 2 + 1 ** 2))
+    assert figures.rejection_db(on, off, QUIET) == pytest.approx(expected)
+
+
+def test_rejection_both_orders():
+    on = reading(127 + 93, 129)
+    off = reading(127 + 2, 129 + 2)
+    forward = figures.rejection_db(on, off, QUIET)
+    backward = figures.rejection_db(off, on, QUIET)
+    assert forward == pytest.approx(10 * math.log10(93 ** 2 / 8))
+    assert backward == pytest.approx(-forward)
+
+
+def test_rejection_codes_at_bin_edges():
+    on = reading(127 + 93, 129)
+    # off reading equal to the quiet codes: rounding can hide 0.5 LSB in each component
+    assert figures.rejection_db(on, QUIET, QUIET) == pytest.approx(10 * math.log10(93 ** 2 / 0.5))
+    # one code away in one component is a real reading, not the floor
+    assert figures.rejection_db(on, reading(128, 129), QUIET) == pytest.approx(10 * math.log10(93 ** 2))
+
+
+def test_rejection_without_tone_fails():
+    with pytest.raises(ValueError):
+        figures.rejection_db(QUIET, QUIET, QUIET)
+
+
+def test_ripple_worst_of_i_and_q_both_orders():
+    assert figures.ripple_lsb(reading(127 + 1, 129 - 3), QUIET) == 3
+    assert figures.ripple_lsb(reading(127 - 3, 129 + 1), QUIET) == 3
+    assert figures.ripple_lsb(reading(127, 129 + 2), QUIET) == 2
+
+
+def test_flags_count_overflow_and_end_codes():
+    readings = [QUIET, reading(255, 128), reading(128, 0), reading(128, 128, ovf=1.0)]
+    assert figures.flags(readings) == 3
+    assert figures.flags([QUIET]) == 0
+
+
+def test_power_over_whole_cycle():
+    # 300 uW for one 79-clock cycle
+    period = 79 * 31.25e-9
+    assert figures.mean_power_uw(300e-6 * period, 0.0, period) == pytest.approx(300.0)
+    with pytest.raises(ValueError):
+        figures.mean_power_uw(1e-9, 1e-6, 1e-6)
+
+
+def test_code_from_bits():
+    high, low = 1.2, 0.0
+    assert figures.code_from_bits([high, low, low, low, low, low, low, low], 1.2) == 128
+    assert figures.code_from_bits([low, high, low, high, high, low, high, low], 1.2) == 90
+    with pytest.raises(ValueError):
+        figures.code_from_bits([0.6] + [low] * 7, 1.2)
+    with pytest.raises(ValueError):
+        figures.code_from_bits([low] * 7, 1.2)
+
+
+def test_rejection_from_power():
+    assert figures.rejection_from_power(1000.0, 1.0) == pytest.approx(30.0)
+    with pytest.raises(ValueError):
+        figures.rejection_from_power(1.0, 0.0)
+
+
+def test_sense_report_figures():
+    from pecan_listen import sense
+    quiet = {"code_i": 127, "code_q": 128, "ovf": 0.0, "energy": 0.0, "valid_time": 2.6e-6,
+             "top_i": 0.0006, "top_q": 0.0006}
+    on_lo = dict(quiet, code_i=127 + 48, code_q=128 - 36, energy=300e-6 * 79 * 31.25e-9,
+                 top_i=0.0006 + 0.056, top_q=0.0006 - 0.042)
+    off_lo = dict(quiet, code_i=128, code_q=129, top_i=0.0006 + 0.0015, top_q=0.0006 - 0.001)
+    ripple = dict(quiet, code_i=126, code_q=128)
+    lines = sense.report({"quiet": quiet, "on_lo": on_lo, "off_lo": off_lo, "ripple": ripple})
+    figures_by_name = dict(line.split(" = ") for line in lines)
+    assert float(figures_by_name["tone_lsb"]) == pytest.approx(60.0)
+    assert float(figures_by_name["reject_db"]) == pytest.approx(10 * math.log10(3600 / 2), abs=0.01)
+    assert float(figures_by_name["ripple_lsb"]) == 1
+    assert float(figures_by_name["power_uw"]) == pytest.approx(300.0, abs=0.1)
+    assert int(figures_by_name["flags"]) == 0
+    assert int(figures_by_name["code_i_on_lo"]) == 175
+
+
+def test_source_emf_of_minus_10_dbm():
+    from pecan_listen import sense
+    # -10 dBm into 50 ohm is 0.1 V peak, so the open-circuit source is 0.2 V
+    assert sense.source_emf(-10.0) == pytest.approx(0.2, rel=1e-6)

@@ -1,0 +1,53 @@
+import pytest
+
+from pecan_listen import offset
+
+VDD = 1.2
+LSB = VDD / 1024
+
+
+def charges_for(lsb_i, lsb_q, window):
+    """Half-window charges that give the named offsets once scaled to the real window."""
+    scale = (window / 2) / (16 * offset.DWELL)
+    to_charge = offset.SIDE_CAP * LSB / scale
+    return {"charge_ip": lsb_i * to_charge, "charge_in": 0.0,
+            "charge_qp": lsb_q * to_charge, "charge_qn": 0.0}
+
+
+def halves(first_i, second_i, unchopped_i=0.0, slow_first_i=0.0, slow_second_i=0.0):
+    return {
+        "500k_first": charges_for(first_i, 0.0, 2e-6),
+        "500k_second": charges_for(second_i, 0.0, 2e-6),
+        "500k_second_unchopped": charges_for(unchopped_i, 0.0, 2e-6),
+        "250k_first": charges_for(slow_first_i, 0.0, 4e-6),
+        "250k_second": charges_for(slow_second_i, 0.0, 4e-6),
+    }
+
+
+def test_chopped_halves_cancel():
+    result = offset.combine({"i": 0.0, "q": 0.0}, halves(2.5, -2.4, unchopped_i=2.5), VDD)
+    assert result["mixer_i_500k_lsb"] == pytest.approx(0.1)
+    assert result["mixer_i_unchopped_lsb"] == pytest.approx(5.0)
+    assert result["offset_lsb"] == pytest.approx(0.1)
+
+
+def test_comparator_adds_in_lsb():
+    comparator_mv = {"i": 2 * LSB * 1e3, "q": 0.0}
+    result = offset.combine(comparator_mv, halves(0.5, 0.0), VDD)
+    assert result["comparator_i_lsb"] == pytest.approx(2.0)
+    assert result["offset_lsb"] == pytest.approx(2.5)
+
+
+def test_worst_of_modes_and_signs_both_orders():
+    forward = offset.combine({"i": -1 * LSB * 1e3, "q": 0.0}, halves(-0.5, 0.0, slow_first_i=1.5), VDD)
+    backward = offset.combine({"i": 1 * LSB * 1e3, "q": 0.0}, halves(1.5, 0.0, slow_first_i=-0.5), VDD)
+    assert forward["offset_lsb"] == pytest.approx(2.5)
+    assert backward["offset_lsb"] == pytest.approx(2.5)
+
+
+def test_mixer_deck_holds_the_half_window():
+    deck = offset.mixer_deck("/root", "header.sp", "cells.sp", "250k", 1, 1)
+    assert "VINTH inth 0 {0.0*vdd}" in deck
+    assert "VCHOP chop 0 {1*vdd}" in deck
+    assert ".ic v(ifip)={vdd-0.2775}" in deck
+    assert "pulse(0 {vdd} 0 8e-11 8e-11 4.2e-10 1e-09)" in deck
