@@ -1,5 +1,9 @@
 comparator input offset by a slow ramp
 
+* Decisions resolve a fraction of a millivolt on nodes near 1 V, so the default
+* reltol of 1e-3 leaves a window of about 3 mV where they come out at random.
+.option reltol=1e-5
+
 VDD vdda 0 {vdd}
 
 * CLOCK

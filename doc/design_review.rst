@@ -58,6 +58,65 @@ the circuit or the sequence and a bench or test that covers it. Rows marked open
    * - With FW_SEL high the window is 4 us, so a pumped residue accepted at 500 MHz and
        2 us doubles, and quadruples at a 1 GHz LO.
      - moderate
-     - The offset bench runs the mixer part in both modes, the 250 kHz mode with the LO at
-       1 GHz, every sample, and the row takes the worst.
-     - ``offset`` (``mixer_i_250k_lsb``, ``mixer_q_250k_lsb``).
+     - CHOP stays at mid-window. With the 250 kHz mode and the LO at 1 GHz the chopped mixer
+       term was 0.52 LSB at most over 8 mismatch samples at typical, against 0.26 LSB in the
+       500 kHz mode and up to 10.9 LSB with CHOP held low, so toggling every 4 steps is not
+       needed. The signed-off ``offset`` row runs the 500 kHz mode; the 250 kHz mode is
+       ``make offset-slow`` because it triples the bench time. Slow and fast corners are
+       not rerun (``offset_corners``).
+     - ``offset`` (500 kHz mode, 10 samples) and ``make offset-slow`` (both modes).
+
+Found while building
+--------------------
+
+These came up while the first-cut cells and the controller were written and run. They are
+not faults of the plan's budgets but of its sequence or its assumptions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The plan counts 78 clocks a reading. With the VALID cycle it is 79 (2.469 us back to
+       back), and START from idle adds 2 to 3 clocks of synchroniser delay.
+     - minor
+     - The power figure is averaged over 79 clocks.
+     - ``power_uw`` of ``sense``.
+   * - The plan says the window ends on two zero codes, so the order of EN_N and INT is
+       harmless. With the dummy pair the mixers still sink their full current at code 0, so
+       the IF nodes fall for the half clock between EN_N rising and INT falling.
+     - minor
+     - None needed. The top plates float from EN_N on, and the top-plate difference moved
+       0.1 mV in a ``cdac_settle`` variant with the current left on.
+     - ``cdac_settle``.
+   * - SAT passes a two-flop synchroniser, so integration stops 2 to 3 clocks after the
+       threshold, 12 to 18 mV of extra common-mode drop at typical.
+     - minor
+     - Within the 0.545 to 0.66 V threshold window against a 0.58 V largest drop at the
+       fast corner.
+     - ``satdet_threshold`` at every corner.
+   * - A SAT that rises in the last two integration clocks reaches the controller after
+       integration has ended and does not set OVF.
+     - moderate
+     - The controller also takes SAT during the first three convert clocks.
+     - not simulated yet; the controller bench is still to come
+   * - After an overflowed reading, back to back, SAT must fall within about 3 clocks of
+       RS_N falling, or the next reading sets OVF at its first integration clock.
+     - moderate
+     - Open, listed as ``sat_recovery``.
+     - none yet
+   * - The comparator offset is 1.2 to 1.6 mV sigma, not 1 mV, because the preamplifier
+       gain at a 0.95 V common mode is only 4 to 7.
+     - moderate
+     - The offset row still holds at about 3 sigma for the comparator alone, and the mixer
+       term is under 0.3 LSB with CHOP in the 500 kHz mode.
+     - ``comparator_offset`` and ``offset``, 10 samples.
+   * - The satdet threshold window is nearly used by the rppd corners alone (0.548 to 0.658 V
+       against 0.545 to 0.66 V).
+     - moderate
+     - ISAT now comes from the bias cell in the bench, so its current error is included.
+       Mismatch samples of the threshold are not run yet (``satdet_mismatch``).
+     - ``satdet_threshold`` at every corner.

@@ -63,4 +63,32 @@ LO buffers set the simulation time step
 The first LO buffers drove the quad gates with 35 ps edges and drew 59 uW per mixer at
 1 GHz (``lo_buffer``). The edges were far faster than the 80 ps of the LO inputs and set the
 time step of every whole-core run. The output inverters are now minimum size, which gives
-edges near the inputs' and cuts the buffer power.
+edges near the inputs' (76 ps at typical) and 43 uW per mixer at 1 GHz. They turned out
+too weak at the slow corner, 121 ps and 15.4 ps of skew against the bench's 100 ps and
+15 ps, which stays open until a wider stage has been rerun with the whole core. The
+smaller stage did not shorten the whole-core runs in the end (13,457 against 13,849 time
+points over the same 330 ns).
+
+Per-slice gain fell with the code
+---------------------------------
+
+With 2 pF coupling capacitors the gain of one slice fell smoothly from code 1 to code 31, by
+0.47 dB at 0.5 GHz and 0.53 dB at 1.0 GHz (``wdac_gain``, typical, schematic), against the
+0.5 dB of the design review. The phase held within 1 degree. An active pair has a larger
+gate capacitance than an idle one, so the gate node load grows by about 60 fF from code 1
+to code 31 and the capacitive divider from the RF pin attenuates more. The coupling
+capacitors are now about 3.8 pF, which halves the effect (0.33 and 0.41 dB in the same
+bench).
+
+Comparator decisions at random in the offset bench
+--------------------------------------------------
+
+The first offset bench put both comparators on one pair of ramped top plates and ran at
+ngspice's default reltol of 1e-3. Seven of ten samples read about -5 mV, the start of the
+ramp. Written out decision by decision, the outputs toggled at random over a window about
+3 mV wide, and they did so with a single comparator too. The comparator resolves a
+fraction of a millivolt on nodes near 1 V, which is inside the solver's tolerance at
+1e-3. At reltol 1e-5 the same sample switched cleanly at -0.35 mV. The comparator benches
+and the comparator part of the offset bench now run at reltol 1e-5, each comparator on its
+own plates and clock resistor. The whole-core readings still run at 3e-3 for time, so
+their last decisions carry this numerical uncertainty of about one LSB.

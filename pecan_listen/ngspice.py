@@ -13,6 +13,16 @@ class SimulationError(RuntimeError):
     pass
 
 
+def bench_environment(*extra):
+    """The paths and corner values that signoff gives a command bench; every one must be set."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") + extra
+    values = {name: os.environ.get(name) for name in names}
+    missing = [name for name, value in values.items() if not value]
+    if missing:
+        raise SimulationError("not set: " + ", ".join(missing))
+    return values
+
+
 def write_spiceinit(folder):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:

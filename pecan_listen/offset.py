@@ -32,6 +32,10 @@ SEGMENTS = {
     "250k_second": ("250k", 1, 1),
 }
 
+# The signed-off bench runs the 500 kHz mode. OFFSET_MODES=500k,250k adds the 250 kHz
+# mode with the LO at 1 GHz, which costs three times as much and is run by make offset-slow.
+DEFAULT_MODES = ("500k",)
+
 
 def includes(root, header, netlist):
     return [f".include {header}", f".include {netlist}"]
@@ -124,24 +128,32 @@ def comparator_deck(root, header, netlist, vdd):
     lines = ["comparator offset by a slow ramp"]
     lines += includes(root, header, netlist)
     lines += [
-        ".option reltol=1e-3",
+        ".option reltol=1e-5 method=gear",
         "VDDA vdda 0 {vdd}",
         "",
         "* CLOCK",
         f"VCLK clks 0 pulse(0 {{vdd}} {CLOCK_PERIOD / 2:.6g} 0.2n 0.2n {CLOCK_PERIOD / 2 - 0.2e-9:.6g} {CLOCK_PERIOD:.6g})",
-        "RCLK clks clkc 100",
+        "RCLKI clks clki 100",
+        "RCLKQ clks clkq 100",
         "",
         "* RAMP ON THE TOP PLATES",
         f"VINP srcp 0 pwl(0 {common - span / 2} {CLOCK_PERIOD:.6g} {common - span / 2} {ramp_end:.6g} {common + span / 2})",
         f"VINN srcn 0 pwl(0 {common + span / 2} {CLOCK_PERIOD:.6g} {common + span / 2} {ramp_end:.6g} {common - span / 2})",
-        "RSP srcp inp 100",
-        "RSN srcn inn 100",
-        "CTP inp 0 25.6p",
-        "CTN inn 0 25.6p",
         "",
-        "* BOTH COMPARATORS, EACH DRIVING A GATE",
-        "XCMPI inp inn clkc outi vdda 0 comparator",
-        "XCMPQ inp inn clkc outq vdda 0 comparator",
+        "* BOTH COMPARATORS, EACH ON ITS OWN TOP PLATES AND DRIVING A GATE",
+        "* The paths never share top plates in the core, and kickback through shared",
+        "* plates would make each comparator disturb the other's decision.",
+    ]
+    for path in ("i", "q"):
+        lines += [
+            f"RSP{path} srcp inp{path} 100",
+            f"RSN{path} srcn inn{path} 100",
+            f"CTP{path} inp{path} 0 25.6p",
+            f"CTN{path} inn{path} 0 25.6p",
+        ]
+    lines += [
+        "XCMPI inpi inni clki outi vdda 0 comparator",
+        "XCMPQ inpq innq clkq outq vdda 0 comparator",
         "XLIN outib outi 0 0 sg13_lv_nmos w=0.5u l=0.13u",
         "XLIP outib outi vdda vdda sg13_lv_pmos w=1u l=0.13u",
         "XLQN outqb outq 0 0 sg13_lv_nmos w=0.5u l=0.13u",
@@ -175,12 +187,13 @@ def mixer_lsb(charges, window, vdd):
     }
 
 
-def combine(comparator_mv, halves, vdd):
+def combine(comparator_mv, halves, vdd, modes=DEFAULT_MODES):
     """Worst path and mode of |comparator| + |mixer|, in LSB, with the unchopped diagnostic."""
     lsb_mv = vdd / 1024 * 1e3
     result = {}
     worst = 0.0
-    for mode, (_, window, _) in MODES.items():
+    for mode in modes:
+        window = MODES[mode][1]
         first = mixer_lsb(halves[f"{mode}_first"], window, vdd)
         second = mixer_lsb(halves[f"{mode}_second"], window, vdd)
         for path in ("i", "q"):
@@ -197,23 +210,34 @@ def combine(comparator_mv, halves, vdd):
     return result
 
 
+def selected_modes():
+    names = tuple(name for name in os.environ.get("OFFSET_MODES", ",".join(DEFAULT_MODES)).split(",") if name)
+    unknown = [name for name in names if name not in MODES]
+    if unknown or "500k" not in names:
+        raise ngspice.SimulationError(f"OFFSET_MODES must name 500k and may add 250k, not {names}")
+    return names
+
+
 def main():
     root = Path.cwd()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    work = os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not (header and netlist and work and vdd):
-        print("offset: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
+    try:
+        environment = ngspice.bench_environment("SIGNOFF_VDD")
+    except ngspice.SimulationError as error:
+        print(f"offset: {error}", file=sys.stderr)
         return 2
+    header, netlist, work = (environment[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    vdd = environment["SIGNOFF_VDD"]
     vdd = float(vdd)
     try:
         folder = Path(work) / "comparator"
         process, log = ngspice.start(comparator_deck(root, header, netlist, vdd), folder)
         raw = ngspice.finish(process, log, folder, ["vos_i", "vos_q"])
         comparator_mv = {"i": raw["vos_i"], "q": raw["vos_q"]}
+        modes = selected_modes()
         halves = {}
         for name, (mode, half, chop) in SEGMENTS.items():
+            if mode not in modes:
+                continue
             folder = Path(work) / name
             process, log = ngspice.start(mixer_deck(root, header, netlist, mode, half, chop), folder)
             halves[name] = ngspice.finish(process, log, folder,
@@ -221,7 +245,7 @@ def main():
     except ngspice.SimulationError as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
-    for name, value in combine(comparator_mv, halves, vdd).items():
+    for name, value in combine(comparator_mv, halves, vdd, modes).items():
         print(f"{name} = {value:.3f}")
     return 0
 

@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -156,13 +155,13 @@ def report(values):
 
 def main():
     root = Path.cwd()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    work = os.environ.get("SIGNOFF_DIR")
-    vddd = os.environ.get("SIGNOFF_VDDD")
-    if not (header and netlist and work and vddd):
-        print("sense: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDDD must be set", file=sys.stderr)
+    try:
+        environment = ngspice.bench_environment("SIGNOFF_VDDD")
+    except ngspice.SimulationError as error:
+        print(f"sense: {error}", file=sys.stderr)
         return 2
+    header, netlist, work = (environment[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    vddd = environment["SIGNOFF_VDDD"]
     if not (root / "build/rtl/sensor_ctrl.vvp").is_file():
         print("sense: build/rtl/sensor_ctrl.vvp is missing; run make rtl", file=sys.stderr)
         return 2

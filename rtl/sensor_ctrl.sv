@@ -264,7 +264,9 @@ module sensor_ctrl (
     end else begin
       if (state_next == RESET)
         overflow <= 1'b0;
-      else if (state == INTEGRATE && sat_sync)
+      else if (sat_sync && (state == INTEGRATE || (state == CONVERT && count < 7'd3)))
+        // SAT is two flops late, so a crossing in the last integration clocks
+        // still arrives during the first convert clocks.
         overflow <= 1'b1;
 
       if (state == CONVERT && state_next == DONE) begin

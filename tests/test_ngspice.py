@@ -50,3 +50,14 @@ def test_finish_rejects_error_lines(tmp_path):
     log_path.write_text("Error: measure valid_time failed\nresult code_i7 = 1.2\n")
     with pytest.raises(ngspice.SimulationError, match="Error"):
         ngspice.finish(Done(), open(tmp_path / "other.log", "w"), tmp_path, ["code_i7"])
+
+
+def test_bench_environment_needs_every_path(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/tmp/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/tmp/cells.spice")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(ngspice.SimulationError, match="SIGNOFF_DIR"):
+        ngspice.bench_environment("SIGNOFF_VDD")
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert ngspice.bench_environment("SIGNOFF_VDD")["SIGNOFF_VDD"] == "1.2"

@@ -25,7 +25,7 @@ def halves(first_i, second_i, unchopped_i=0.0, slow_first_i=0.0, slow_second_i=0
 
 
 def test_chopped_halves_cancel():
-    result = offset.combine({"i": 0.0, "q": 0.0}, halves(2.5, -2.4, unchopped_i=2.5), VDD)
+    result = offset.combine({"i": 0.0, "q": 0.0}, halves(2.5, -2.4, unchopped_i=2.5), VDD, ("500k", "250k"))
     assert result["mixer_i_500k_lsb"] == pytest.approx(0.1)
     assert result["mixer_i_unchopped_lsb"] == pytest.approx(5.0)
     assert result["offset_lsb"] == pytest.approx(0.1)
@@ -39,8 +39,8 @@ def test_comparator_adds_in_lsb():
 
 
 def test_worst_of_modes_and_signs_both_orders():
-    forward = offset.combine({"i": -1 * LSB * 1e3, "q": 0.0}, halves(-0.5, 0.0, slow_first_i=1.5), VDD)
-    backward = offset.combine({"i": 1 * LSB * 1e3, "q": 0.0}, halves(1.5, 0.0, slow_first_i=-0.5), VDD)
+    forward = offset.combine({"i": -1 * LSB * 1e3, "q": 0.0}, halves(-0.5, 0.0, slow_first_i=1.5), VDD, ("500k", "250k"))
+    backward = offset.combine({"i": 1 * LSB * 1e3, "q": 0.0}, halves(1.5, 0.0, slow_first_i=-0.5), VDD, ("500k", "250k"))
     assert forward["offset_lsb"] == pytest.approx(2.5)
     assert backward["offset_lsb"] == pytest.approx(2.5)
 
@@ -51,3 +51,13 @@ def test_mixer_deck_holds_the_half_window():
     assert "VCHOP chop 0 {1*vdd}" in deck
     assert ".ic v(ifip)={vdd-0.2775}" in deck
     assert "pulse(0 {vdd} 0 8e-11 8e-11 4.2e-10 1e-09)" in deck
+
+
+def test_modes_from_environment(monkeypatch):
+    monkeypatch.delenv("OFFSET_MODES", raising=False)
+    assert offset.selected_modes() == ("500k",)
+    monkeypatch.setenv("OFFSET_MODES", "500k,250k")
+    assert offset.selected_modes() == ("500k", "250k")
+    monkeypatch.setenv("OFFSET_MODES", "250k")
+    with pytest.raises(offset.ngspice.SimulationError):
+        offset.selected_modes()

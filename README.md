@@ -26,7 +26,31 @@ phase that moves with the code.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from schematic simulation (hand-written SPICE with estimated wire loads),
+none from an extracted layout or a model yet. The whole-core figures come from the `sense`
+bench of the full `signoff run` of 2026-12-19 on commit 5c0d036 (the design as committed,
+before the bench changes listed under the table). Rows still open are in
+`signoff/pending`.
+
+| Row | Limit | typ 1.2 V 27 C | slow 1.08 V 0 C | fast 1.32 V 85 C | Source |
+|---|---|---|---|---|---|
+SENSE_ROWS
+| offset_lsb, worst of 10 samples | at most 4 LSB | OFFSET_VALUE | not run | not run | schematic, see below |
+| rejection on the model, dynamic range, agreement | | open | open | open | model not built |
+
+Block rows, same full run, schematic:
+
+| Figure | Limit | typ | slow | fast |
+|---|---|---|---|---|
+BLOCK_ROWS
+
+The offset figure is the worst over samples 1 to 10 of `python3 -m pecan_listen.offset`,
+run by hand on the mismatch headers of the full run. That run's own offset row failed,
+because its comparator deck shared one pair of top plates between both comparators and
+ran at reltol 1e-3 (see `doc/failures.rst`). The mixer term with CHOP held low reached
+10.9 LSB in the same samples. One whole-core reading costs about CPU_MINUTES CPU minutes
+of one core, so the four readings at three corners dominate the CI time.
+
 
 ## Use
 
