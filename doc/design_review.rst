@@ -95,9 +95,9 @@ not faults of the plan's budgets but of its sequence or its assumptions.
    * - SAT passes a two-flop synchroniser, so integration stops 2 to 3 clocks after the
        threshold, 12 to 18 mV of extra common-mode drop at typical.
      - minor
-     - Within the 0.545 to 0.66 V threshold window against a 0.58 V largest drop at the
-       fast corner.
-     - ``satdet_threshold`` at every corner.
+     - None in the controller. At the fast corner the common-mode drop itself reaches the
+       threshold and every reading sets OVF, which is open (``function_flags``).
+     - ``satdet_threshold`` and ``sense`` at every corner.
    * - A SAT that rises in the last two integration clocks reaches the controller after
        integration has ended and does not set OVF.
      - moderate

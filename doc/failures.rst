@@ -92,3 +92,14 @@ fraction of a millivolt on nodes near 1 V, which is inside the solver's toleranc
 and the comparator part of the offset bench now run at reltol 1e-5, each comparator on its
 own plates and clock resistor. The whole-core readings still run at 3e-3 for time, so
 their last decisions carry this numerical uncertainty of about one LSB.
+
+Overflow at the fast corner
+---------------------------
+
+At 1.32 V and 85 C all four whole-core readings set OVF (``sense``, schematic), although
+their codes stayed in range (tone 66.8 LSB, rejection 30.5 dB). The IF current per side is
+about 6.1 uA at the fast corner against 5.0 uA at typical (DC operating points of bias,
+wdac and a mixer), because the unit currents and the k mirror both rise with the corner,
+and 2 us of it on the fast-corner capacitors brings the common-mode drop to the 0.595 V
+threshold. This is open. The mirror ratio must be held over corners, with longer folding
+and mirror devices or by following the unit current in the bias.

@@ -10,7 +10,7 @@ WINDOW_FREQUENCY = 500e3
 TONE_DBM = -10.0
 RIPPLE_VPP = 0.020
 START_TIME = 12e-9
-STOP_TIME = 2.7e-6
+STOP_TIME = 2.62e-6
 
 BITS = [f"code_i{bit}" for bit in range(7, -1, -1)] + [f"code_q{bit}" for bit in range(7, -1, -1)]
 TOPS = ["top_ip", "top_in", "top_qp", "top_qn"]

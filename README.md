@@ -28,13 +28,20 @@ phase that moves with the code.
 
 All figures are from schematic simulation (hand-written SPICE with estimated wire loads),
 none from an extracted layout or a model yet. The whole-core figures come from the `sense`
-bench of the full `signoff run` of 2026-12-19 on commit 5c0d036 (the design as committed,
-before the bench changes listed under the table). Rows still open are in
-`signoff/pending`.
+bench, run with `signoff sim` once per corner on commit 0741bd8 (the circuits as now
+committed; the reading stop time was shortened afterwards from 2.7 to 2.62 us, after VALID
+was seen at 2.573 us). All four readings of a corner set OVF at the fast corner, so
+function_flags is open there. Rows still open are in `signoff/pending`.
 
 | Row | Limit | typ 1.2 V 27 C | slow 1.08 V 0 C | fast 1.32 V 85 C | Source |
 |---|---|---|---|---|---|
-SENSE_ROWS
+| function_typical and function, tone_lsb | 40 to 120 typ, 32 to 127 all | 74.2 | 67.3 | 66.8 | schematic, sense |
+| function_flags, flags | at most 0 | 0 | 0 | 4 | schematic, sense |
+| rejection, reject_db | at least 26 dB | 30.4 | 29.6 | 30.5 | schematic, sense |
+| reject_analog_db (diagnostic) |  | 31.6 | 31.1 | 31.8 | schematic, sense |
+| supply_ripple, ripple_lsb | at most 2 LSB | 0 | 0 | 0 | schematic, sense |
+| power, power_uw | at most 400 uW at typical | 327 | | | schematic, sense |
+| I/Q codes | | quiet 127/127, on_lo 201/132, off_lo 128/125, ripple 127/127 | quiet 127/127, on_lo 194/133, off_lo 128/125, ripple 127/127 | quiet 127/127, on_lo 193/137, off_lo 127/125, ripple 127/127 | schematic, sense |
 | offset_lsb, worst of 10 samples | at most 4 LSB | 2.1 | not run | not run | schematic, see below |
 | rejection on the model, dynamic range, agreement | | open | open | open | model not built |
 
@@ -82,8 +89,9 @@ that run's mismatch headers for samples 1 and 2 (2.01 and 0.78 LSB). For samples
 its comparator deck was run alone and added to the mixer terms of the full run, which
 use the same segments, giving 2.1 LSB at worst (the mixer term of sample 8 is missing and
 was taken as the largest other one, 0.4 LSB). With CHOP held low the mixer term reached
-10.9 LSB in the same samples, and 0.26 LSB with CHOP. One whole-core reading costs about CPU_MINUTES CPU minutes
-of one core, so the four readings at three corners dominate the CI time.
+10.9 LSB in the same samples, and 0.26 LSB with CHOP. One whole-core reading took 74 minutes of wall time (about 75,000 time points) while
+twelve readings and one block bench shared eight cores, about 45 CPU minutes, so the four
+readings at three corners dominate the CI time.
 
 
 ## Benches
