@@ -49,7 +49,7 @@ XMB1N LAB LA NA VSSA sg13_lv_nmos w=1u l=0.13u           $ stacked pair at twice
 XMB1M NA INTD VSSA VSSA sg13_lv_nmos w=1u l=0.13u
 XMB1P LAB LA VDDA VDDA sg13_lv_pmos w=1u l=0.13u          $ small first stage keeps the mux load light
 XMB1Q LAB INTD VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XMB2N LOA LAB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u       $ minimum, about 70 ps edges into two quad gates; faster edges only cost power
+XMB2N LOA LAB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u       $ minimum, 76 ps edges into two quad gates at typical and 121 ps at the slow corner
 XMB2P LOA LAB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XMB3N LBB LB NB VSSA sg13_lv_nmos w=1u l=0.13u
 XMB3M NB INTD VSSA VSSA sg13_lv_nmos w=1u l=0.13u
