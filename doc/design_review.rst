@@ -60,7 +60,8 @@ the circuit or the sequence and a bench or test that covers it. Rows marked open
      - moderate
      - CHOP stays at mid-window. With the 250 kHz mode and the LO at 1 GHz the chopped mixer
        term was 0.52 LSB at most over 8 mismatch samples at typical, against 0.26 LSB in the
-       500 kHz mode and up to 10.9 LSB with CHOP held low, so toggling every 4 steps is not
+       500 kHz mode and up to 10.9 LSB with CHOP held low (schematic, offset bench of the
+       full signoff run of commit 5c0d036), so toggling every 4 steps is not
        needed. The signed-off ``offset`` row runs the 500 kHz mode; the 250 kHz mode is
        ``make offset-slow`` because it triples the bench time. Slow and fast corners are
        not rerun (``offset_corners``).
@@ -90,7 +91,8 @@ not faults of the plan's budgets but of its sequence or its assumptions.
        the IF nodes fall for the half clock between EN_N rising and INT falling.
      - minor
      - None needed. The top plates float from EN_N on, and the top-plate difference moved
-       0.1 mV in a ``cdac_settle`` variant with the current left on.
+       0.1 mV in a schematic ``cdac_settle`` variant with the current left on, run once at
+       typical and not committed.
      - ``cdac_settle``.
    * - SAT passes a two-flop synchroniser, so integration stops 2 to 3 clocks after the
        threshold, 12 to 18 mV of extra common-mode drop at typical.
@@ -112,7 +114,7 @@ not faults of the plan's budgets but of its sequence or its assumptions.
        gain at a 0.95 V common mode is only 4 to 7.
      - moderate
      - The offset row still holds at about 3 sigma for the comparator alone, and the mixer
-       term is under 0.3 LSB with CHOP in the 500 kHz mode.
+       term is under 0.3 LSB with CHOP in the 500 kHz mode (schematic, same full run).
      - ``comparator_offset`` and ``offset``, 10 samples.
    * - The satdet threshold window is nearly used by the rppd corners alone (0.548 to 0.658 V
        against 0.545 to 0.66 V).

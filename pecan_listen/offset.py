@@ -226,8 +226,7 @@ def main():
         print(f"offset: {error}", file=sys.stderr)
         return 2
     header, netlist, work = (environment[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    vdd = environment["SIGNOFF_VDD"]
-    vdd = float(vdd)
+    vdd = float(environment["SIGNOFF_VDD"])
     try:
         folder = Path(work) / "comparator"
         process, log = ngspice.start(comparator_deck(root, header, netlist, vdd), folder)

@@ -161,11 +161,10 @@ def main():
         print(f"sense: {error}", file=sys.stderr)
         return 2
     header, netlist, work = (environment[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    vddd = environment["SIGNOFF_VDDD"]
+    vddd = float(environment["SIGNOFF_VDDD"])
     if not (root / "build/rtl/sensor_ctrl.vvp").is_file():
         print("sense: build/rtl/sensor_ctrl.vvp is missing; run make rtl", file=sys.stderr)
         return 2
-    vddd = float(vddd)
     running = {}
     for name, (tone, ripple) in READINGS.items():
         folder = Path(work) / name
