@@ -9,7 +9,8 @@ XBIAS ibias vbp vg nbias isat vdda 0 bias
 XSAT ifip ifin ifqp ifqn isat nbias sat vdda 0 satdet
 
 * FOLDING NODES FROM THE WINDOW DAC AT CODE 0
-XWDAC rf off off off off off off off off off off off off off off off off off off off off off off off off off off off off off off off vbp vg fp fn vdda 0 wdac
+XRF rf rfg rfr vg 0 wdac_rf
+XWDAC rfg rfr vg off off off off off off off off off off off off off off off off off off off off off off off off off off off off off off off vbp fp fn vcas vdda 0 wdac
 RRF rf 0 50
 
 * LO, 50 OHM, 80 PS EDGES
@@ -26,8 +27,8 @@ VRSN rs_n 0 {vdd}
 
 * MIXER UNDER TEST, ITS TWIN AND THEIR ARRAYS
 VDDMIX vddmix 0 {vdd}
-XMIXI fp fn lop lon off on on ifip ifin vddmix 0 mixer
-XMIXQ fp fn lop lon off on on ifqp ifqn vdda 0 mixer
+XMIXI fp fn vcas lop lon off on on ifip ifin vddmix 0 mixer
+XMIXQ fp fn vcas lop lon off on on ifqp ifqn vdda 0 mixer
 XCDACI ifip ifin topip topin bif off rs_n off off off off off off off off vdda 0 cdac
 XCDACQ ifqp ifqn topqp topqn bif off rs_n off off off off off off off off vdda 0 cdac
 .ic v(ifip)={vdd-0.2} v(ifin)={vdd-0.2} v(ifqp)={vdd-0.2} v(ifqn)={vdd-0.2}

@@ -65,9 +65,10 @@ VT29 t29 0 pwl(0 0 2e-08 0 2.01e-08 0 4.4e-08 0 4.41e-08 0 6.8e-08 0 6.81e-08 0 
 VT30 t30 0 pwl(0 0 2e-08 0 2.01e-08 0 4.4e-08 0 4.41e-08 0 6.8e-08 0 6.81e-08 0 9.2e-08 0 9.21e-08 0 1.16e-07 0 1.161e-07 0 1.4e-07 0 1.401e-07 {vdd})
 
 * DEVICE UNDER TEST
-XWDAC rf t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 vbp vg fp fn vdda 0 wdac
-XMIXI fp fn loip loin chop int int mip min vdda 0 mixer
-XMIXQ fp fn loqp loqn chop int int mqp mqn vdda 0 mixer
+XRF rf rfg rfr vg 0 wdac_rf
+XWDAC rfg rfr vg t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 vbp fp fn vcas vdda 0 wdac
+XMIXI fp fn vcas loip loin chop int int mip min vdda 0 mixer
+XMIXQ fp fn vcas loqp loqn chop int int mqp mqn vdda 0 mixer
 
 XSAT ifip ifin ifqp ifqn isat nbias sat vdda 0 satdet
 

@@ -31,9 +31,10 @@ VBIF bif 0 {vdd}
 VRSN rs_n 0 {vdd}
 
 * WINDOW DAC WITH ITS LOADS
-XWDAC rf on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on vbp vg fp fn vdda 0 wdac
-XMIXI fp fn loip loin off on on ifip ifin vdda 0 mixer
-XMIXQ fp fn loqp loqn off on on ifqp ifqn vdda 0 mixer
+XRF rf rfg rfr vg 0 wdac_rf
+XWDAC rfg rfr vg on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on vbp fp fn vcas vdda 0 wdac
+XMIXI fp fn vcas loip loin off on on ifip ifin vdda 0 mixer
+XMIXQ fp fn vcas loqp loqn off on on ifqp ifqn vdda 0 mixer
 XCDACI ifip ifin topip topin bif off rs_n off off off off off off off off vdda 0 cdac
 XCDACQ ifqp ifqn topqp topqn bif off rs_n off off off off off off off off vdda 0 cdac
 .ic v(ifip)={vdd-0.2} v(ifin)={vdd-0.2} v(ifqp)={vdd-0.2} v(ifqn)={vdd-0.2}

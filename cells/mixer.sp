@@ -1,4 +1,4 @@
-.subckt mixer FP FN LOP LON CHOP INT INTH IFP IFN VDDA VSSA
+.subckt mixer FP FN VCAS LOP LON CHOP INT INTH IFP IFN VDDA VSSA
 * ENABLE DRIVERS
 XMIN1 INTB INT VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XMIP1 INTB INT VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
@@ -25,12 +25,18 @@ XMDAN GAN INTB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XMDBP GBP INTHB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XMDBN GBN INTHB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 
-* MIRROR OUTPUTS, k = 1/16
-* Two halves of 1/32 each. The B half is off in the 250 kHz mode.
-XMMAP SP GAP VSSA VSSA sg13_lv_nmos w=1u l=0.5u           $ one finger of the folding diode, 1/32
-XMMBP SP GBP VSSA VSSA sg13_lv_nmos w=1u l=0.5u
-XMMAN SN GAN VSSA VSSA sg13_lv_nmos w=1u l=0.5u
-XMMBN SN GBN VSSA VSSA sg13_lv_nmos w=1u l=0.5u
+* MIRROR OUTPUTS, k = 1/20
+* Two halves of 1/40 each. The B half is off in the 250 kHz mode. The cascodes hold the
+* output drains near FP, where the quad sources would otherwise sit at VDDA less a quad
+* VGS and DIBL would raise k with the supply.
+XMMAP MAP GAP VSSA VSSA sg13_lv_nmos w=1u l=0.5u           $ one finger of the folding diode
+XMMBP MBP GBP VSSA VSSA sg13_lv_nmos w=1u l=0.5u
+XMMAN MAN GAN VSSA VSSA sg13_lv_nmos w=1u l=0.5u
+XMMBN MBN GBN VSSA VSSA sg13_lv_nmos w=1u l=0.5u
+XMKAP SP VCAS MAP VSSA sg13_lv_nmos w=1u l=0.3u           $ one replica cascode finger, 0.3 um against DIBL
+XMKBP SP VCAS MBP VSSA sg13_lv_nmos w=1u l=0.3u
+XMKAN SN VCAS MAN VSSA sg13_lv_nmos w=1u l=0.3u
+XMKBN SN VCAS MBN VSSA sg13_lv_nmos w=1u l=0.3u
 
 * LO POLARITY MUX
 XMXP1 LOP CHB LA VSSA sg13_lv_nmos w=1u l=0.13u           $ LOP to A while CHOP is low
@@ -47,18 +53,16 @@ XMXN4 LOP CHB LB VDDA sg13_lv_pmos w=2u l=0.13u
 * nothing outside integration.
 XMB1N LAB LA NA VSSA sg13_lv_nmos w=1u l=0.13u           $ stacked pair at twice the inverter width
 XMB1M NA INTD VSSA VSSA sg13_lv_nmos w=1u l=0.13u
-XMB1P LAB LA VDDA VDDA sg13_lv_pmos w=1u l=0.13u          $ small first stage keeps the mux load light
+XMB1P LAB LA VDDA VDDA sg13_lv_pmos w=1.3u l=0.13u        $ small first stage keeps the mux load light, pull-up matched to the stacked pull-down at the slow corner
 XMB1Q LAB INTD VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XMB2N LOA LAB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u       $ minimum, 76 ps edges into two quad gates at typical and 121 ps at the slow corner
-XMB2P LOA LAB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMB2N LOA LAB VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u       $ 85 ps edges into two quad gates at the slow corner; PMOS width sets the crossing skew
+XMB2P LOA LAB VDDA VDDA sg13_lv_pmos w=0.9u l=0.13u
 XMB3N LBB LB NB VSSA sg13_lv_nmos w=1u l=0.13u
 XMB3M NB INTD VSSA VSSA sg13_lv_nmos w=1u l=0.13u
-XMB3P LBB LB VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XMB3P LBB LB VDDA VDDA sg13_lv_pmos w=1.3u l=0.13u
 XMB3Q LBB INTD VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XMB4N LOB LBB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
-XMB4P LOB LBB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-XWLA LOA VSSA cparasitic c=4f                              $ buffer to quad route
-XWLB LOB VSSA cparasitic c=4f
+XMB4N LOB LBB VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
+XMB4P LOB LBB VDDA VDDA sg13_lv_pmos w=0.9u l=0.13u
 
 * QUAD
 XMQ1 DP LOA SP VSSA sg13_lv_nmos w=2u l=0.13u             $ short and small, Cs and the pumped charge stay low

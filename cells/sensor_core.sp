@@ -5,12 +5,13 @@
 * BIAS
 XBIAS IBIAS VBP VG NBIAS ISAT VDDA VSSA bias
 
-* WINDOW DAC AND FOLDING
-XWDAC RF T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 VBP VG FP FN VDDA VSSA wdac
+* RF INPUT AND WINDOW DAC
+XRF RF RFG RFR VG VSSA wdac_rf
+XWDAC RFG RFR VG T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 VBP FP FN VCAS VDDA VSSA wdac
 
 * MIXERS
-XMIXI FP FN LOIP LOIN CHOP INT INTH IFIP IFIN VDDA VSSA mixer
-XMIXQ FP FN LOQP LOQN CHOP INT INTH IFQP IFQN VDDA VSSA mixer
+XMIXI FP FN VCAS LOIP LOIN CHOP INT INTH IFIP IFIN VDDA VSSA mixer
+XMIXQ FP FN VCAS LOQP LOQN CHOP INT INTH IFQP IFQN VDDA VSSA mixer
 
 * INTEGRATING ARRAYS AND SAR DAC
 XCDACI IFIP IFIN TOPIP TOPIN BIF EN_N RS_N DI7 DI6 DI5 DI4 DI3 DI2 DI1 DI0 VDDA VSSA cdac

@@ -1,26 +1,29 @@
-.subckt wdac RF T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 VBP VG FP FN VDDA VSSA
-
-* RF TERMINATION AND COUPLING
-XRT RF VSSA VSSA rppd w=10u l=1.6u b=0                   $ 50 ohm to match the 50 ohm source
-XCP RF RFG cap_cmim w=50u l=50u                          $ about 3.8 pF, so the gate load that changes with the code (about 60 fF) moves the gain by under 0.3 dB
-XCN VSSA RFR cap_cmim w=50u l=50u                        $ matches the RFG side so both gate nodes see one impedance
-XRGP VG RFG VSSA rppd w=0.5u l=96u b=0                   $ 50 kohm, corner below 2 MHz with 2 pF
-XRGN VG RFR VSSA rppd w=0.5u l=96u b=0
-XWRFG RFG VSSA cparasitic c=25f                          $ gate bus over 31 slices
-XWRFR RFR VSSA cparasitic c=25f
+.subckt wdac RFG RFR VG T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 VBP FP FN VCAS VDDA VSSA
 
 * SHARED DUMMY PAIR
 * Takes the current of every slice that is off and splits it evenly between FP and FN,
 * so the folding diodes, mirrors and quads keep one bias at every code.
 XMDP FP VG SD SD sg13_lv_pmos w=31u l=0.5u ng=31      $ 31 slices in one device, so its density never exceeds a slice's
 XMDN FN VG SD SD sg13_lv_pmos w=31u l=0.5u ng=31
-XWSD SD VSSA cparasitic c=20f                            $ dummy source rail along the array
 
 * FOLDING DIODES
-XMFP FP FP VSSA VSSA sg13_lv_nmos w=40u l=0.5u ng=40    $ 40 fingers of 1 um, a mirror half is one finger; the 1/40 ratio lands near k/2 = 1/32 once the mirror drains sit 0.4 V higher
+XMFP FP FP VSSA VSSA sg13_lv_nmos w=40u l=0.5u ng=40    $ 40 fingers of 1 um; each mirror half in a mixer is one such finger, k = 2/40
 XMFN FN FN VSSA VSSA sg13_lv_nmos w=40u l=0.5u ng=40
-XWFP FP VSSA cparasitic c=30f                            $ drain bus of 31 slices and the mirror gates
-XWFN FN VSSA cparasitic c=30f
+
+* FEEDTHROUGH NEUTRALISATION
+* Every P-side gate couples into FP through its Cgd at every code. An equal capacitance
+* from RFG to FN, and from RFR to FP for symmetry, makes that feedthrough common mode.
+XMXP FN RFG FN VDDA sg13_lv_pmos w=20u l=0.5u ng=40    $ off, source on drain; width set by the code-0 feedthrough of an AC run
+XMXN FP RFR FP VDDA sg13_lv_pmos w=20u l=0.5u ng=40
+
+* CASCODE BIAS FOR THE MIXER MIRRORS
+* Two unit-source copies into a replica of five folding-diode fingers under a replica of
+* five mirror cascodes. VCAS then holds every mirror output drain near FP, so k follows
+* geometry and not VDDA.
+XMRU VCAS VBP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2          $ twice a unit source, 10 uA
+XMRK VCAS VCAS RK VSSA sg13_lv_nmos w=5u l=0.3u ng=5           $ five mirror cascodes at their current density
+XMRF RK RK VSSA VSSA sg13_lv_nmos w=5u l=0.5u ng=5         $ five folding fingers, 2 percent above their density
+XCCAS VCAS VSSA cap_cmim w=20u l=20u                          $ about 0.6 pF against LO and RF coupling through the cascode gates
 
 * UNIT SLICES
 * One instance per slice, never m=, so each draws its own mismatch.
@@ -56,6 +59,7 @@ XS28 T28 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
 XS29 T29 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
 XS30 T30 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
 .ends wdac
+
 
 .subckt wdac_slice T RFG RFR VBP SD FP FN VDDA VSSA
 * CODE DRIVER
