@@ -13,8 +13,8 @@ XMFN FN FN VSSA VSSA sg13_lv_nmos w=40u l=0.5u ng=40
 * FEEDTHROUGH NEUTRALISATION
 * Every P-side gate couples into FP through its Cgd at every code. An equal capacitance
 * from RFG to FN, and from RFR to FP for symmetry, makes that feedthrough common mode.
-XMXP FN RFG FN VDDA sg13_lv_pmos w=20u l=0.5u ng=40    $ off, source on drain; width set by the code-0 feedthrough of an AC run
-XMXN FP RFR FP VDDA sg13_lv_pmos w=20u l=0.5u ng=40
+XMXP FN RFG FN VDDA sg13_lv_pmos w=0.5u l=0.5u m=24     $ off, source on drain; 24 separate fingers as drawn, count set by the extracted code-0 feedthrough because the drawn wiring adds about 3 fF from RFG to FN
+XMXN FP RFR FP VDDA sg13_lv_pmos w=0.5u l=0.5u m=24
 
 * CASCODE BIAS FOR THE MIXER MIRRORS
 * Two unit-source copies into a replica of five folding-diode fingers under a replica of

@@ -1,0 +1,474 @@
+# Draws the cells wdac and mixer of cells/wdac.sp and cells/mixer.sp from the kit's PCells.
+# Run as: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py
+# (OUT names the output folder, build/layout by default.)
+#
+# Every cell is one row of devices, each in its own x range, between two channels of
+# horizontal tracks (Metal3, and Metal4 for the RF gate buses). Each device terminal drops
+# one Metal2 line straight to the track of its net, so no two verticals ever cross. In wdac
+# every track is fixed by hand; in the mixer each net's side is fixed by hand and its track is
+# the first free one in order of the nets' left ends.
+import os
+import pya
+
+OUT = os.environ.get("OUT", "build/layout")
+ly = pya.Layout()
+ly.technology_name = "sg13g2"
+ly.dbu = 0.001
+
+L = {name: ly.layer(n, d) for name, (n, d) in {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0), "TM1": (126, 0),
+    "M1t": (8, 25), "M2t": (10, 25), "M3t": (30, 25), "M4t": (50, 25)}.items()}
+VIA_NAME = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M4": "Metal4", "M5": "Metal5",
+            "TM1": "TopMetal1", "PO": "GatPoly"}
+_vias = {}
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(L[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def via(cell, bot, top, x, y):
+    key = (bot, top)
+    if key not in _vias:
+        _vias[key] = ly.create_cell("via_stack", "SG13_dev", {
+            "b_layer": VIA_NAME[bot], "t_layer": VIA_NAME[top], "vn_columns": 1, "vn_rows": 1})
+    cell.insert(pya.DCellInstArray(_vias[key].cell_index(), pya.DTrans(x, y)))
+    order = ["PO", "M1", "M2", "M3", "M4", "M5", "TM1"]
+    for mid in order[order.index(bot) + 1:order.index(top)]:
+        if mid != "M1" or bot != "PO":
+            box(cell, mid, x - 0.15, y - 0.25, x + 0.15, y + 0.25)  # minimum area of a lone pad
+
+
+def label(cell, layer, text, x, y):
+    cell.shapes(L[layer + "t"]).insert(pya.DText(text, x, y))
+
+
+class Dev:
+    """A kit MOS PCell with its wiring handles: a gate bar (Metal1, via at gx), the even
+    strips joined by a Metal1 bar (via at sx) and the odd strips by a Metal2 bar (line at dx).
+    Unflipped, the gate is on top and the even bar below; flipped mirrors that."""
+
+    def __init__(self, kind, w, l, ng=1, flip=False):
+        self.kind, self.w, self.l, self.ng, self.flip = kind, w, l, ng, flip
+        self.wf = round(w / ng, 3)
+        self.pitch = round(l + 0.38, 3)
+        self.aw = round(ng * self.pitch + 0.30, 3)
+
+    def place(self, cell, x0, nets):
+        """nets: (gate, even, odd). Returns the terminals as (net, x, y, direction)."""
+        wf, l, p = self.wf, self.l, self.pitch
+        fy = (lambda y: wf - y) if self.flip else (lambda y: y)
+        pc = ly.create_cell(self.kind, "SG13_dev", {"w": f"{self.w:g}u", "l": f"{l:g}u", "ng": str(self.ng)})
+        tr = pya.DTrans(pya.DTrans.M0, x0, wf) if self.flip else pya.DTrans(x0, 0)
+        cell.insert(pya.DCellInstArray(pc.cell_index(), tr))
+        strips = [0.15 + k * p for k in range(self.ng + 1)]
+        gates = [0.34 + j * p + l / 2 for j in range(self.ng)]
+        pad = max(0.0, (0.30 - l) / 2)
+        # gate: poly bar, contacts, Metal1 bar out to the left
+        box(cell, "GatPoly", x0 + gates[0] - l / 2 - pad, fy(wf + 0.18), x0 + gates[-1] + l / 2 + pad, fy(wf + 0.48))
+        for g in gates:
+            via(cell, "PO", "M1", x0 + g, fy(wf + 0.33))
+        gx = x0 - 0.35
+        box(cell, "M1", gx - 0.145, fy(wf + 0.25), x0 + gates[-1] + 0.13, fy(wf + 0.41))
+        via(cell, "M1", "M2", gx, fy(wf + 0.33))
+        # even strips to a Metal1 bar
+        even, odd = strips[0::2], strips[1::2]
+        for x in even:
+            box(cell, "M1", x0 + x - 0.08, fy(0), x0 + x + 0.08, fy(-0.55))
+        box(cell, "M1", x0 + even[0] - 0.145, fy(-0.54), x0 + even[-1] + 0.08, fy(-0.76))
+        via(cell, "M1", "M2", x0 + even[0], fy(-0.65))
+        # odd strips to a Metal2 bar
+        for x in odd:
+            via(cell, "M1", "M2", x0 + x, wf / 2)
+            if wf < 0.45:  # Metal1 area of a short strip (M1.d)
+                box(cell, "M1", x0 + x - 0.145, wf / 2 - 0.16, x0 + x + 0.145, wf / 2 + 0.16)
+        box(cell, "M2", x0 + odd[0] - 0.145, wf / 2 - 0.1, x0 + odd[-1] + 0.145, wf / 2 + 0.1)
+        up = -1 if self.flip else 1
+        g, e, o = nets
+        return [(g, gx, fy(wf + 0.33), up), (e, x0 + even[0], fy(-0.65), -up), (o, x0 + odd[0], wf / 2, 0)]
+
+
+def ntap(cell, x0, net):
+    """N+ well tie, 0.6 x 1.0 um (drawn, as ntap1 adds nBuLay)."""
+    box(cell, "Activ", x0, 0, x0 + 0.6, 1.0)
+    for y in (0.2, 0.64):
+        box(cell, "Cont", x0 + 0.22, y, x0 + 0.38, y + 0.16)
+    box(cell, "M1", x0 + 0.07, 0.1, x0 + 0.53, 0.9)
+    via(cell, "M1", "M2", x0 + 0.3, 0.5)
+    return [(net, x0 + 0.3, 0.5, 0)]
+
+
+def ptap(cell, x0, net):
+    pc = ly.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "1u"})
+    cell.insert(pya.DCellInstArray(pc.cell_index(), pya.DTrans(x0, 0)))
+    via(cell, "M1", "M2", x0 + 0.5, 0.5)
+    return [(net, x0 + 0.5, 0.5, 0)]
+
+
+def wire(cell, terms, tracks, both=(), rail=None):
+    """Drops each terminal's Metal2 line to the track of its net: a gate or even bar in its own
+    direction, an odd bar or tie to the side that has its net (to both for nets in both).
+    rail(net, x) renames a terminal's net after its side is chosen (dummy slices)."""
+    for net, x, y, d in terms:
+        sides = tracks[net]
+        if d:
+            use = ["top" if d > 0 else "bottom"]
+        elif net in both and len(sides) > 1:
+            use = list(sides)
+        else:
+            use = [next(iter(sides))] if len(sides) == 1 else ["bottom"]
+        land = rail(net, x) if rail else net
+        for side in use:
+            if side not in tracks[land] or side not in sides:
+                raise ValueError(f"{cell.name}: {net} at {x:.2f} has no {side} track")
+            ty, layer = tracks[land][side]
+            box(cell, "M2", x - 0.1, y, x + 0.1, ty)
+            via(cell, "M2", layer, x, ty)
+
+
+def track(cell, layer, y, x1, x2, w=0.3):
+    box(cell, layer, x1, y - w / 2, x2, y + w / 2)
+
+
+# ---------------------------------------------------------------- wdac
+# Slice devices, left to right: VSSA tie, XMDN2, XMDN1 | VDDA well: XMDP1, XMDP2, XMU, tie |
+# SD well: XMSD, tie | S well (the slice source): XMSA, XMP, XMN, tie.
+# Bottom channel: FP, FN (a matched pair next to the pair drains), U, S, SD, VBP, VDDA, VSSA, T.
+# Top channel: TB, TD, VDDA, the VSSA shield (Metal3 and Metal4), then RFR and RFG on Metal4.
+# RFG runs on Metal4 at the top, FP on Metal3 at the bottom, with the devices and the
+# grounded shield between them, so no drawn FP wire runs beside RFG.
+WB = {"FP": -1.4, "FN": -3.6, "U": -5.2, "S": -5.8, "SD": -6.4, "VBP": -7.0, "VDDA": -7.8, "VSSA": -8.9, "T": -9.8}
+WT = {"TB": 5.4, "TD": 6.0, "VDDA": 6.8, "VSSA": 7.9, "RFR": 9.0, "RFG": 10.2}
+PITCH = 25.0
+NEUT = 24  # fingers of 0.5 um in each neutralisation device (XMXP, XMXN), as in cells/wdac.sp
+# the slice occupancy order: T0 at the centre, then outwards on alternating sides. The slices
+# that a code turns on have their centroid at the array's centre for every odd code and half a
+# pitch from it (on alternating sides) for every even code, so a linear gradient of the unit
+# currents moves the window's centroid and leaves its shape.
+ORDER = [0]
+for m in range(1, 16):
+    ORDER += [-m, m] if m % 2 else [m, -m]
+
+
+def slice_tracks():
+    t = {}
+    for net, y in WB.items():
+        t.setdefault(net, {})["bottom"] = (y, "M4" if net in ("RFG", "RFR") else "M3")
+    for net, y in WT.items():
+        t.setdefault(net, {})["top"] = (y, "M4" if net in ("RFG", "RFR") else "M3")
+    return t
+
+
+def wdac_slice(name, dummy):
+    """One unit slice. The dummy slice has the same devices with every terminal and well on a
+    rail (NMOS on VSSA, PMOS on VDDA); its wires take the same sides as the live slice's."""
+    c = ly.create_cell(name)
+    terms = []
+    terms += ptap(c, 0.2, "VSSA")
+    terms += Dev("nmos", 0.3, 0.13).place(c, 2.0, ("TB", "VSSA", "TD"))                 # XMDN2
+    terms += Dev("nmos", 0.3, 0.13, flip=True).place(c, 3.4, ("T", "VSSA", "TB"))       # XMDN1
+    terms += Dev("pmos", 0.6, 0.13, flip=True).place(c, 5.0, ("T", "VDDA", "TB"))       # XMDP1
+    terms += Dev("pmos", 0.6, 0.13).place(c, 6.6, ("TB", "VDDA", "TD"))                 # XMDP2
+    terms += Dev("pmos", 4.0, 1.0, flip=True).place(c, 8.2, ("VBP", "VDDA", "U"))       # XMU
+    terms += ntap(c, 10.4, "VDDA")
+    box(c, "NWell", 4.69, -0.6, 11.31, 4.6)
+    terms += Dev("pmos", 1.0, 0.13).place(c, 13.5, ("TD", "SD", "U"))                   # XMSD
+    terms += ntap(c, 14.9, "SD")
+    box(c, "NWell", 13.15, -0.6, 15.81, 1.6)
+    terms += Dev("pmos", 1.0, 0.13).place(c, 18.2, ("TB", "S", "U"))                   # XMSA
+    terms += Dev("pmos", 1.0, 0.5).place(c, 19.8, ("RFG", "S", "FP"))                   # XMP
+    terms += Dev("pmos", 1.0, 0.5).place(c, 21.8, ("RFR", "S", "FN"))                   # XMN
+    terms += ntap(c, 23.6, "S")
+    box(c, "NWell", 17.7, -0.6, 24.5, 1.6)
+    tr = slice_tracks()
+    if dummy:
+        wire(c, terms, tr, both=("VSSA", "VDDA"), rail=lambda net, x: "VSSA" if x < 4.5 else "VDDA")
+        return c
+    # the code input: both first-stage gates share one Metal1 bar, and T its own track
+    box(c, "M1", 3.4 + 0.405 - 0.13, -0.41, 5.0 + 0.405 + 0.13, -0.25)
+    wire(c, terms, tr, both=("VSSA", "VDDA"))
+    spans = {}
+    for net, x, y, d in terms:
+        if net in ("TB", "TD", "U", "S", "T"):
+            lo, hi = spans.get(net, (x, x))
+            spans[net] = (min(lo, x), max(hi, x))
+    for net, (lo, hi) in spans.items():
+        track(c, "M3", WT.get(net, WB.get(net)), lo - 0.3, hi + 0.3)
+    return c
+
+
+def wdac():
+    top = ly.create_cell("wdac")
+    live, dead = wdac_slice("wdac_slice", False), wdac_slice("wdac_slice_dummy", True)
+    positions = {16 + o: k for k, o in enumerate(ORDER)}  # array position 1..31 -> code index
+    for p in range(33):
+        x = p * PITCH
+        if p in (0, 32):
+            top.insert(pya.DCellInstArray(dead.cell_index(), pya.DTrans(x, 0)))
+        else:
+            k = positions[p]
+            top.insert(pya.DCellInstArray(live.cell_index(), pya.DTrans(x, 0)))
+            label(top, "M3", f"T{k}", x + 3.05, WB["T"])
+    # periphery, right of the array
+    X = 33 * PITCH + 1.0
+    terms = []
+    # SD well: the shared dummy pair, a tie beside each long device (latch-up distance)
+    dp = Dev("pmos", 31.0, 0.5, ng=31)
+    x = X + 0.7
+    terms += ntap(top, x, "SD")
+    x += 1.6
+    terms += dp.place(top, x, ("VG", "SD", "FP"))
+    x += dp.aw + 0.8
+    terms += ntap(top, x, "SD")
+    x += 1.6
+    terms += dp.place(top, x, ("VG", "SD", "FN"))
+    x += dp.aw + 0.8
+    terms += ntap(top, x, "SD")
+    box(top, "NWell", X + 0.4, -0.6, x + 0.91, 1.6)
+    # VDDA well: neutralisation devices and the cascode replica source
+    X2 = x + 0.91 + 1.9
+    x = X2 + 0.31
+    xp = Dev("pmos", NEUT * 0.5, 0.5, ng=NEUT)
+    terms += ntap(top, x, "VDDA")
+    x += 1.6
+    terms += xp.place(top, x, ("RFG", "FN", "FN"))
+    x += xp.aw + 0.8
+    terms += ntap(top, x, "VDDA")
+    x += 1.6
+    terms += xp.place(top, x, ("RFR", "FP", "FP"))
+    x += xp.aw + 0.8
+    terms += ntap(top, x, "VDDA")
+    x += 1.6
+    ru = Dev("pmos", 8.0, 1.0, ng=2, flip=True)
+    terms += ru.place(top, x, ("VBP", "VDDA", "VCAS"))
+    x += ru.aw + 0.8
+    terms += ntap(top, x, "VDDA")
+    box(top, "NWell", X2, -0.6, x + 0.91, 4.6)
+    # substrate: folding diodes and the cascode replica
+    x += 0.91 + 0.6
+    fd = Dev("nmos", 40.0, 0.5, ng=40, flip=True)
+    terms += ptap(top, x, "VSSA")
+    x += 2.0
+    terms += fd.place(top, x, ("FP", "VSSA", "FP"))
+    x += fd.aw + 0.8
+    terms += ptap(top, x, "VSSA")
+    x += 2.0
+    terms += fd.place(top, x, ("FN", "VSSA", "FN"))
+    x += fd.aw + 0.8
+    terms += ptap(top, x, "VSSA")
+    x += 2.0
+    rk = Dev("nmos", 5.0, 0.3, ng=5)
+    terms += rk.place(top, x, ("VCAS", "RK", "VCAS"))
+    x += rk.aw + 1.2
+    rf = Dev("nmos", 5.0, 0.5, ng=5, flip=True)
+    terms += rf.place(top, x, ("RK", "VSSA", "RK"))
+    x += rf.aw + 0.8
+    terms += ptap(top, x, "VSSA")
+    xend = x + 1.5
+    tr = slice_tracks()
+    tr["VG"] = {"top": (WT["TB"], "M3")}
+    tr["VCAS"] = {"top": (WT["TD"], "M3")}
+    tr["RK"] = {"bottom": (WB["U"], "M3")}
+    wire(top, terms, tr, both=("VSSA", "VDDA"))
+    spans = {}
+    for net, x, y, d in terms:
+        if net in ("VG", "VCAS", "RK"):
+            lo, hi = spans.get(net, (x, x))
+            spans[net] = (min(lo, x), max(hi, x))
+    # the cap of the cascode bias: top plate VCAS (TopMetal1), bottom plate VSSA (Metal5)
+    xc = xend + 6.0
+    cap = ly.create_cell("cmim", "SG13_dev", {"w": "20u", "l": "20u"})
+    yc = WT["VSSA"] - 10.0
+    top.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(xc, yc)))
+    for k in range(8):
+        via(top, "M4", "M5", xc + 1.0 + 2.5 * k, WT["VSSA"])
+    xv = xc - 3.0
+    box(top, "TM1", xv - 0.82, WT["TD"] - 0.82, xc + 1.0, WT["TD"] + 0.82)
+    via(top, "M5", "TM1", xv, WT["TD"])
+    via(top, "M3", "M5", xv, WT["TD"])
+    spans["VCAS"] = (spans["VCAS"][0], xv)
+    for net, (lo, hi) in spans.items():
+        y = tr[net].get("top", tr[net].get("bottom"))[0]
+        track(top, "M3", y, lo - 0.3, hi + 0.3)
+    # global tracks
+    x0, x1 = -1.0, xend
+    for net, y in WB.items():
+        if net in ("FP", "FN", "SD", "VBP"):
+            track(top, "M3", y, x0, x1)
+    track(top, "M3", WB["VDDA"], x0, x1, 0.6)
+    track(top, "M3", WB["VSSA"], x0, x1, 0.8)
+    track(top, "M3", WT["VDDA"], x0, x1, 0.6)
+    track(top, "M3", WT["VSSA"], x0, x1, 0.8)
+    track(top, "M4", WT["VSSA"], x0, xc + 21.0, 0.8)
+    track(top, "M4", WT["RFR"], x0, x1, 0.4)
+    track(top, "M4", WT["RFG"], x0, x1, 0.4)
+    for x in [x0 + 0.5 + 25.0 * k for k in range(int((x1 - x0) / 25.0) + 1)]:
+        via(top, "M3", "M4", x, WT["VSSA"])  # shield layers joined along the array
+    for x in (x0 + 0.3, x1 - 0.3):  # the two VSSA rails joined at both ends
+        box(top, "M2", x - 0.1, WB["VSSA"], x + 0.1, WT["VSSA"])
+        via(top, "M2", "M3", x, WB["VSSA"])
+        via(top, "M2", "M3", x, WT["VSSA"])
+    for net, y in (("FP", WB["FP"]), ("FN", WB["FN"]), ("VBP", WB["VBP"]), ("VDDA", WB["VDDA"]), ("VSSA", WB["VSSA"])):
+        label(top, "M3", net, x0 + 0.2, y)
+    label(top, "M4", "RFG", x0 + 0.2, WT["RFG"])
+    label(top, "M4", "RFR", x0 + 0.2, WT["RFR"])
+    label(top, "M3", "VG", spans["VG"][0], WT["TB"])
+    label(top, "M3", "VCAS", spans["VCAS"][0], WT["TD"])
+    return top
+
+
+# ---------------------------------------------------------------- mixer
+# One row again, in groups: enable drivers, LO polarity mux, first buffer stages, the second
+# buffer stages with the quad, the output crossover, then the mirror (gate switches, pull-downs,
+# the four outputs and their cascodes). Each net's track side is fixed below; each device is
+# flipped so that its gate reaches its net's side. The A chain of the LO (LA, LAB, LOA) runs on
+# the top channel and the B chain (LB, LBB, LOB) as its mirror image on the bottom channel: LOA
+# and LOB are each the first track of their channel, drive two quad gates each, and have the
+# same length, so the two LO phases see one load. The mirror outputs and their cascodes sit
+# P N N P, so the IFP and IFN halves share one centroid.
+MTOP = {"LOP", "LON", "LA", "LAB", "NB", "LOA", "DP", "DN", "IFP", "IFN",
+        "GAP", "GAN", "GBP", "GBN", "MAP", "MBP", "MAN", "MBN"}
+MBOT = {"FP", "FN", "VCAS", "INT", "INTH", "CHOP", "INTB", "INTD", "INTHB", "INTHD", "CHB", "CHD",
+        "LB", "LBB", "NA", "LOB", "SP", "SN"}
+RAILS = ("VDDA", "VSSA")
+N, P = "nmos", "pmos"
+# name, kind, w, l, drain, gate, source (as in cells/mixer.sp)
+MIXER = [
+    ["ptap"],
+    ("XMIN1", N, .3, .13, "INTB", "INT", "VSSA"), ("XMIN2", N, .3, .13, "INTD", "INTB", "VSSA"),
+    ("XMHN1", N, .3, .13, "INTHB", "INTH", "VSSA"), ("XMHN2", N, .3, .13, "INTHD", "INTHB", "VSSA"),
+    ("XMCN1", N, .3, .13, "CHB", "CHOP", "VSSA"), ("XMCN2", N, .3, .13, "CHD", "CHB", "VSSA"),
+    ("XMIP1", P, .6, .13, "INTB", "INT", "VDDA"), ("XMIP2", P, .6, .13, "INTD", "INTB", "VDDA"),
+    ("XMHP1", P, .6, .13, "INTHB", "INTH", "VDDA"), ("XMHP2", P, .6, .13, "INTHD", "INTHB", "VDDA"),
+    ("XMCP1", P, .6, .13, "CHB", "CHOP", "VDDA"), ("XMCP2", P, .6, .13, "CHD", "CHB", "VDDA"),
+    ["ntap"],
+    ["ptap"],
+    ("XMXP1", N, 1, .13, "LOP", "CHB", "LA"), ("XMXP3", N, 1, .13, "LON", "CHD", "LA"),
+    ("XMXN1", N, 1, .13, "LON", "CHB", "LB"), ("XMXN3", N, 1, .13, "LOP", "CHD", "LB"),
+    ("XMXP2", P, 2, .13, "LOP", "CHD", "LA"), ("XMXP4", P, 2, .13, "LON", "CHB", "LA"),
+    ("XMXN2", P, 2, .13, "LON", "CHD", "LB"), ("XMXN4", P, 2, .13, "LOP", "CHB", "LB"),
+    ["ntap"],
+    ("XMB1N", N, 1, .13, "LAB", "LA", "NA"), ("XMB1M", N, 1, .13, "NA", "INTD", "VSSA"),
+    ("XMB3N", N, 1, .13, "LBB", "LB", "NB"), ("XMB3M", N, 1, .13, "NB", "INTD", "VSSA"),
+    ["ptap"],
+    ("XMB1P", P, 1.3, .13, "LAB", "LA", "VDDA"), ("XMB1Q", P, 1, .13, "LAB", "INTD", "VDDA"),
+    ("XMB3P", P, 1.3, .13, "LBB", "LB", "VDDA"), ("XMB3Q", P, 1, .13, "LBB", "INTD", "VDDA"),
+    ["ntap"],
+    ("XMB2N", N, .5, .13, "LOA", "LAB", "VSSA"), ("XMB4N", N, .5, .13, "LOB", "LBB", "VSSA"),
+    ("XMB2P", P, .9, .13, "LOA", "LAB", "VDDA"), ("XMB4P", P, .9, .13, "LOB", "LBB", "VDDA"),
+    ["ntap"],
+    ("XMQ1", N, 2, .13, "DP", "LOA", "SP"), ("XMQ2", N, 2, .13, "DN", "LOB", "SP"),
+    ("XMQ3", N, 2, .13, "DN", "LOA", "SN"), ("XMQ4", N, 2, .13, "DP", "LOB", "SN"),
+    ["ptap"],
+    ("XMOA1", N, 1, .13, "DP", "CHB", "IFP"), ("XMOA3", N, 1, .13, "DN", "CHB", "IFN"),
+    ("XMOB1", N, 1, .13, "DP", "CHD", "IFN"), ("XMOB3", N, 1, .13, "DN", "CHD", "IFP"),
+    ("XMOA2", P, 2, .13, "DP", "CHD", "IFP"), ("XMOA4", P, 2, .13, "DN", "CHD", "IFN"),
+    ("XMOB2", P, 2, .13, "DP", "CHB", "IFN"), ("XMOB4", P, 2, .13, "DN", "CHB", "IFP"),
+    ["ntap"],
+    ["ptap"],
+    ("XMGAP", N, 1, .13, "FP", "INTD", "GAP"), ("XMGAN", N, 1, .13, "FN", "INTD", "GAN"),
+    ("XMGBP", N, 1, .13, "FP", "INTHD", "GBP"), ("XMGBN", N, 1, .13, "FN", "INTHD", "GBN"),
+    ("XMDAP", N, .3, .13, "GAP", "INTB", "VSSA"), ("XMDAN", N, .3, .13, "GAN", "INTB", "VSSA"),
+    ("XMDBP", N, .3, .13, "GBP", "INTHB", "VSSA"), ("XMDBN", N, .3, .13, "GBN", "INTHB", "VSSA"),
+    ["ptap"],
+    ("XMMAP", N, 1, .5, "MAP", "GAP", "VSSA"), ("XMMAN", N, 1, .5, "MAN", "GAN", "VSSA"),
+    ("XMMBN", N, 1, .5, "MBN", "GBN", "VSSA"), ("XMMBP", N, 1, .5, "MBP", "GBP", "VSSA"),
+    ("XMKAP", N, 1, .3, "SP", "VCAS", "MAP"), ("XMKAN", N, 1, .3, "SN", "VCAS", "MAN"),
+    ("XMKBN", N, 1, .3, "SN", "VCAS", "MBN"), ("XMKBP", N, 1, .3, "SP", "VCAS", "MBP"),
+    ["ptap"],
+]
+
+
+def side(net):
+    return "top" if net in MTOP else "bottom" if net in MBOT else None
+
+
+def mixer():
+    top = ly.create_cell("mixer")
+    terms, wells, x, kind = [], [], 0.0, None
+    for item in MIXER:
+        what = item[0] if isinstance(item, list) else item[1]
+        if what in (P, "ntap") and kind != "p":
+            x += 0.5 if kind else 0.0
+            wells.append([x - 0.31, None])
+            kind = "p"
+        elif what in (N, "ptap") and kind == "p":
+            wells[-1][1] = x - 0.9 + 0.31
+            x += 0.5
+            kind = "n"
+        kind = kind or "n"
+        if what == "ptap":
+            terms += ptap(top, x, "VSSA")
+            x += 1.0 + 0.9
+            continue
+        if what == "ntap":
+            terms += ntap(top, x, "VDDA")
+            x += 0.6 + 0.9
+            continue
+        name, k, w, l, d, g, s = item
+        others = [d, s]
+        want = "bottom" if side(g) == "top" else "top"
+        even = next((n for n in others if side(n) == want), None) or next(n for n in others if n in RAILS)
+        odd = others[1] if even == others[0] else others[0]
+        dev = Dev(k, w, l, flip=side(g) == "bottom")
+        (gt, et, ot) = dev.place(top, x, (g, even, odd))
+        odir = (1 if side(odd) == "top" else -1) if odd not in RAILS else et[3]
+        terms += [gt, et, (ot[0], ot[1], ot[2], odir)]
+        x += dev.aw + 0.9
+    if kind == "p":
+        wells[-1][1] = x - 0.9 + 0.31
+    for x1, x2 in wells:
+        box(top, "NWell", x1, -0.6, x2, 2.6)
+    xend = x
+    # tracks: LOA and LOB first on their sides, the rest packed in order of their left ends
+    spans = {}
+    for net, tx, ty, d in terms:
+        if net in RAILS:
+            continue
+        sd = "top" if d > 0 else "bottom" if d < 0 else side(net)
+        if sd != side(net):
+            raise ValueError(f"mixer: {net} at {tx:.2f} wants {sd}")
+        lo, hi = spans.get(net, (tx, tx))
+        spans[net] = (min(lo, tx), max(hi, tx))
+    rows = {"top": [], "bottom": []}
+    index = {}
+    for net in ["LOA", "LOB"] + sorted((n for n in spans if n not in ("LOA", "LOB")), key=lambda n: spans[n][0]):
+        lo, hi = spans[net]
+        used = rows[side(net)]
+        i = next((i for i, end in enumerate(used) if end < lo - 0.9 and net not in ("LOA", "LOB")), None)
+        if i is None:
+            used.append(hi)
+            i = len(used) - 1
+        used[i] = hi
+        index[net] = i
+    y0 = {"top": 3.3, "bottom": -1.4}
+    step = {"top": 0.6, "bottom": -0.6}
+    tracks = {net: {side(net): (y0[side(net)] + step[side(net)] * i, "M3")} for net, i in index.items()}
+    for sd in ("top", "bottom"):
+        yr = y0[sd] + step[sd] * (len(rows[sd]) + 0.5)
+        for j, rail in enumerate(RAILS if sd == "top" else RAILS[::-1]):
+            tracks.setdefault(rail, {})[sd] = (yr + step[sd] * 2.0 * j, "M3")
+    wire(top, [(n, tx, ty, d) for n, tx, ty, d in terms], tracks, both=RAILS)
+    for net, (lo, hi) in spans.items():
+        track(top, "M3", tracks[net][side(net)][0], lo - 0.3, hi + 0.3)
+    for rail in RAILS:
+        for sd, (y, _) in tracks[rail].items():
+            track(top, "M3", y, -0.5, xend, 0.8)
+            label(top, "M3", rail, -0.3, y)
+    for net in ("FP", "FN", "VCAS", "LOP", "LON", "CHOP", "INT", "INTH", "IFP", "IFN"):
+        label(top, "M3", net, spans[net][0], tracks[net][side(net)][0])
+    return top
+
+
+cells = {"wdac": wdac, "mixer": mixer}
+os.makedirs(OUT, exist_ok=True)
+only = os.environ.get("CELLS", "wdac mixer").split()
+for name in only:
+    if name not in cells:
+        continue
+    top = cells[name]()
+    opt = pya.SaveLayoutOptions()
+    opt.select_cell(top.cell_index())
+    ly.write(os.path.join(OUT, name + ".gds"), opt)
+    print("wrote", os.path.join(OUT, name + ".gds"), top.dbbox())
