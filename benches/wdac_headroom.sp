@@ -39,11 +39,33 @@ XCDACI ifip ifin topip topin bif off rs_n off off off off off off off off vdda 0
 XCDACQ ifqp ifqn topqp topqn bif off rs_n off off off off off off off off vdda 0 cdac
 .ic v(ifip)={vdd-0.2} v(ifin)={vdd-0.2} v(ifqp)={vdd-0.2} v(ifqn)={vdd-0.2}
 
+* VDSAT REPLICAS
+* Extracted devices are renumbered, so VDSAT is read from bench copies of the slice-0 unit
+* source and input pair, moved to that slice's operating point after the first op.
+XRU rdu rgu vdda vdda sg13_lv_pmos w=4u l=1u
+XRP rdp rgp rsp rsp sg13_lv_pmos w=1u l=0.5u
+VRGU rgu 0 0.6
+VRDU rdu 0 0.7
+VRSP rsp 0 0.8
+VRGP rgp 0 0.2
+VRDP rdp 0 0.4
+
 .control
-save v(vdda) v(xwdac.xs0.u) v(xwdac.xs0.s) v(xwdac.xs30.u) v(xwdac.xs30.s) v(fp) v(fn) v(xwdac.rfg) v(xwdac.rfr)
+save v(vdda) v(vbp) v(vg) v(xwdac.xs0.u) v(xwdac.xs0.s) v(fp) v(fn)
 op
-let vdsat_source = @n.xwdac.xs0.xmu.nsg13_lv_pmos[vdss]
-let vdsat_pair = @n.xwdac.xs0.xmp.nsg13_lv_pmos[vdss]
+let bias_gate = v(vbp)
+let bias_drain = v(xwdac.xs0.u)
+let pair_source = v(xwdac.xs0.s)
+let pair_gate = v(vg)
+let pair_drain = v(fp)
+alter vrgu dc = bias_gate
+alter vrdu dc = bias_drain
+alter vrsp dc = pair_source
+alter vrgp dc = pair_gate
+alter vrdp dc = pair_drain
+op
+let vdsat_source = @n.xru.nsg13_lv_pmos[vdss]
+let vdsat_pair = @n.xrp.nsg13_lv_pmos[vdss]
 set vdsat_source = $&vdsat_source
 set vdsat_pair = $&vdsat_pair
 foreach level 10 5

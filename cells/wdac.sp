@@ -3,8 +3,8 @@
 * SHARED DUMMY PAIR
 * Takes the current of every slice that is off and splits it evenly between FP and FN,
 * so the folding diodes, mirrors and quads keep one bias at every code.
-XMDP FP VG SD SD sg13_lv_pmos w=31u l=0.5u ng=31      $ 31 slices in one device, so its density never exceeds a slice's
-XMDN FN VG SD SD sg13_lv_pmos w=31u l=0.5u ng=31
+XMDP FP VG SD SD sg13_lv_pmos w=32u l=0.5u ng=8       $ eight 4 um fingers, slightly wider than 31 slices so its density stays below a slice's
+XMDN FN VG SD SD sg13_lv_pmos w=32u l=0.5u ng=8
 
 * FOLDING DIODES
 XMFP FP FP VSSA VSSA sg13_lv_nmos w=40u l=0.5u ng=40    $ 40 fingers of 1 um; each mirror half in a mixer is one such finger, k = 2/40
@@ -13,8 +13,8 @@ XMFN FN FN VSSA VSSA sg13_lv_nmos w=40u l=0.5u ng=40
 * FEEDTHROUGH NEUTRALISATION
 * Every P-side gate couples into FP through its Cgd at every code. An equal capacitance
 * from RFG to FN, and from RFR to FP for symmetry, makes that feedthrough common mode.
-XMXP FN RFG FN VDDA sg13_lv_pmos w=0.5u l=0.5u m=24     $ off, source on drain; 24 separate fingers as drawn, count set by the extracted code-0 feedthrough because the drawn wiring adds about 3 fF from RFG to FN
-XMXN FP RFR FP VDDA sg13_lv_pmos w=0.5u l=0.5u m=24
+XMXP FN RFG FN VDDA sg13_lv_pmos w=15u l=0.5u ng=5      $ off, source on drain; five fingers, as only the gate overlap matters; width set by the extracted code-0 feedthrough
+XMXN FP RFR FP VDDA sg13_lv_pmos w=15u l=0.5u ng=5
 
 * CASCODE BIAS FOR THE MIXER MIRRORS
 * Two unit-source copies into a replica of five folding-diode fingers under a replica of

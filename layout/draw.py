@@ -1,12 +1,3 @@
-# Draws the cells wdac and mixer of cells/wdac.sp and cells/mixer.sp from the kit's PCells.
-# Run as: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py
-# (OUT names the output folder, build/layout by default.)
-#
-# Every cell is one row of devices, each in its own x range, between two channels of
-# horizontal tracks (Metal3, and Metal4 for the RF gate buses). Each device terminal drops
-# one Metal2 line straight to the track of its net, so no two verticals ever cross. In wdac
-# every track is fixed by hand; in the mixer each net's side is fixed by hand and its track is
-# the first free one in order of the nets' left ends.
 import os
 import pya
 
@@ -24,6 +15,9 @@ VIA_NAME = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M4": "Metal4", "M5"
 _vias = {}
 
 
+# PRIMITIVES
+
+
 def box(cell, layer, x1, y1, x2, y2):
     cell.shapes(L[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
@@ -37,7 +31,7 @@ def via(cell, bot, top, x, y):
     order = ["PO", "M1", "M2", "M3", "M4", "M5", "TM1"]
     for mid in order[order.index(bot) + 1:order.index(top)]:
         if mid != "M1" or bot != "PO":
-            box(cell, mid, x - 0.15, y - 0.25, x + 0.15, y + 0.25)  # minimum area of a lone pad
+            box(cell, mid, x - 0.15, y - 0.25, x + 0.15, y + 0.25)  # lone pad area
 
 
 def label(cell, layer, text, x, y):
@@ -45,9 +39,8 @@ def label(cell, layer, text, x, y):
 
 
 class Dev:
-    """A kit MOS PCell with its wiring handles: a gate bar (Metal1, via at gx), the even
-    strips joined by a Metal1 bar (via at sx) and the odd strips by a Metal2 bar (line at dx).
-    Unflipped, the gate is on top and the even bar below; flipped mirrors that."""
+    """Kit MOS PCell with a gate bar on top, the even strips on a Metal1 bar below and the odd
+    strips on a Metal2 bar. flip mirrors it in y."""
 
     def __init__(self, kind, w, l, ng=1, flip=False):
         self.kind, self.w, self.l, self.ng, self.flip = kind, w, l, ng, flip
@@ -56,7 +49,7 @@ class Dev:
         self.aw = round(ng * self.pitch + 0.30, 3)
 
     def place(self, cell, x0, nets):
-        """nets: (gate, even, odd). Returns the terminals as (net, x, y, direction)."""
+        """nets is (gate, even, odd). Returns terminals as (net, x, y, direction)."""
         wf, l, p = self.wf, self.l, self.pitch
         fy = (lambda y: wf - y) if self.flip else (lambda y: y)
         pc = ly.create_cell(self.kind, "SG13_dev", {"w": f"{self.w:g}u", "l": f"{l:g}u", "ng": str(self.ng)})
@@ -65,20 +58,20 @@ class Dev:
         strips = [0.15 + k * p for k in range(self.ng + 1)]
         gates = [0.34 + j * p + l / 2 for j in range(self.ng)]
         pad = max(0.0, (0.30 - l) / 2)
-        # gate: poly bar, contacts, Metal1 bar out to the left
+        # gate bar
         box(cell, "GatPoly", x0 + gates[0] - l / 2 - pad, fy(wf + 0.18), x0 + gates[-1] + l / 2 + pad, fy(wf + 0.48))
         for g in gates:
             via(cell, "PO", "M1", x0 + g, fy(wf + 0.33))
         gx = x0 - 0.35
         box(cell, "M1", gx - 0.145, fy(wf + 0.25), x0 + gates[-1] + 0.13, fy(wf + 0.41))
         via(cell, "M1", "M2", gx, fy(wf + 0.33))
-        # even strips to a Metal1 bar
+        # even strips
         even, odd = strips[0::2], strips[1::2]
         for x in even:
             box(cell, "M1", x0 + x - 0.08, fy(0), x0 + x + 0.08, fy(-0.55))
         box(cell, "M1", x0 + even[0] - 0.145, fy(-0.54), x0 + even[-1] + 0.08, fy(-0.76))
         via(cell, "M1", "M2", x0 + even[0], fy(-0.65))
-        # odd strips to a Metal2 bar
+        # odd strips
         for x in odd:
             via(cell, "M1", "M2", x0 + x, wf / 2)
             if wf < 0.45:  # Metal1 area of a short strip (M1.d)
@@ -90,7 +83,7 @@ class Dev:
 
 
 def ntap(cell, x0, net):
-    """N+ well tie, 0.6 x 1.0 um (drawn, as ntap1 adds nBuLay)."""
+    # Drawn by hand because the ntap1 PCell adds nBuLay.
     box(cell, "Activ", x0, 0, x0 + 0.6, 1.0)
     for y in (0.2, 0.64):
         box(cell, "Cont", x0 + 0.22, y, x0 + 0.38, y + 0.16)
@@ -107,9 +100,8 @@ def ptap(cell, x0, net):
 
 
 def wire(cell, terms, tracks, both=(), rail=None):
-    """Drops each terminal's Metal2 line to the track of its net: a gate or even bar in its own
-    direction, an odd bar or tie to the side that has its net (to both for nets in both).
-    rail(net, x) renames a terminal's net after its side is chosen (dummy slices)."""
+    """Drops a Metal2 line from each terminal to the track of its net. rail(net, x) renames the
+    net after the side is chosen, which ties off a dummy slice."""
     for net, x, y, d in terms:
         sides = tracks[net]
         if d:
@@ -131,36 +123,70 @@ def track(cell, layer, y, x1, x2, w=0.3):
     box(cell, layer, x1, y - w / 2, x2, y + w / 2)
 
 
-# ---------------------------------------------------------------- wdac
-# Slice devices, left to right: VSSA tie, XMDN2, XMDN1 | VDDA well: XMDP1, XMDP2, XMU, tie |
-# SD well: XMSD, tie | S well (the slice source): XMSA, XMP, XMN, tie.
-# Bottom channel: FP, FN (a matched pair next to the pair drains), U, S, SD, VBP, VDDA, VSSA, T.
-# Top channel: TB, TD, VDDA, the VSSA shield (Metal3 and Metal4), then RFR and RFG on Metal4.
-# RFG runs on Metal4 at the top, FP on Metal3 at the bottom, with the devices and the
-# grounded shield between them, so no drawn FP wire runs beside RFG.
-WB = {"FP": -1.4, "FN": -3.6, "U": -5.2, "S": -5.8, "SD": -6.4, "VBP": -7.0, "VDDA": -7.8, "VSSA": -8.9, "T": -9.8}
+# WDAC
+# Two rows of slices face a central channel, row B mirrored below row A. Within the array,
+# FP and FN are the only nets between the two VSSA rails, which shield them, and the slices
+# of both rows drop onto the same pair. RFG stays on Metal4 at the far side of each row.
+# The rows are joined left of the array, clear of the FP/FN pair.
+WB = {"U": -1.4, "S": -2.0, "SD": -2.6, "VBP": -3.2, "T": -3.8, "VDDA": -4.6, "VSSA": -5.7}
 WT = {"TB": 5.4, "TD": 6.0, "VDDA": 6.8, "VSSA": 7.9, "RFR": 9.0, "RFG": 10.2}
+AXIS = -9.2
+PAIR = 1.4  # FP above the axis, FN below
 PITCH = 25.0
-NEUT = 24  # fingers of 0.5 um in each neutralisation device (XMXP, XMXN), as in cells/wdac.sp
-# the slice occupancy order: T0 at the centre, then outwards on alternating sides. The slices
-# that a code turns on have their centroid at the array's centre for every odd code and half a
-# pitch from it (on alternating sides) for every even code, so a linear gradient of the unit
-# currents moves the window's centroid and leaves its shape.
-ORDER = [0]
-for m in range(1, 16):
-    ORDER += [-m, m] if m % 2 else [m, -m]
+COLUMNS = 16
+END = 6.5  # width of the dummy unit source at each row end
+NEUT_W = 15.0  # each of XMXP and XMXN, as in cells/wdac.sp
+ROW_START = -7.0
+JOINS = {"VDDA": -1.0, "VSSA": -1.7, "VBP": -2.4, "SD": -3.1}  # Metal2, row A to row B
+GATE_JOINS = {"RFG": -5.4, "RFR": -6.2}  # Metal5
 
 
-def slice_tracks():
+def mirror_y(y):
+    return 2 * AXIS - y
+
+
+def column_x(column):
+    return END + (column - 1) * PITCH
+
+
+def slice_order():
+    """Array positions (column, row) of T0 to T30, row +1 being A. T0 sits beside the centre
+    and its point image is the spare dummy. The rest follow in point-symmetric pairs whose first
+    member alternates in x, so under a linear gradient every odd code is off only by T0's own
+    offset and the even codes alternate about it."""
+    def where(p):
+        return p[0] - (COLUMNS + 1) / 2, p[1] / 2
+
+    first = (COLUMNS // 2, 1)
+    spare = (COLUMNS + 1 - first[0], -1)
+    pairs, seen = [], {first, spare}
+    cells = [(c, r) for c in range(1, COLUMNS + 1) for r in (1, -1)]
+    for p in sorted(cells, key=lambda p: (abs(where(p)[0]), -p[1])):
+        if p not in seen:
+            q = (COLUMNS + 1 - p[0], -p[1])
+            seen |= {p, q}
+            pairs.append((p, q) if where(p)[0] > 0 else (q, p))
+    order = [first]
+    for k, (p, q) in enumerate(pairs):
+        order += [p, q] if k % 2 else [q, p]
+    return order, spare
+
+
+def slice_tracks(lower):
+    """Track map of a row in its own frame. Row B is drawn as row A and placed mirrored, so its
+    FP and FN swap sides of the axis here."""
     t = {}
     for net, y in WB.items():
-        t.setdefault(net, {})["bottom"] = (y, "M4" if net in ("RFG", "RFR") else "M3")
+        t.setdefault(net, {})["bottom"] = (y, "M3")
     for net, y in WT.items():
         t.setdefault(net, {})["top"] = (y, "M4" if net in ("RFG", "RFR") else "M3")
+    up, down = AXIS + PAIR, AXIS - PAIR
+    t["FP"] = {"bottom": (down if lower else up, "M3")}
+    t["FN"] = {"bottom": (up if lower else down, "M3")}
     return t
 
 
-def wdac_slice(name, dummy):
+def wdac_slice(name, dummy, lower):
     """One unit slice. The dummy slice has the same devices with every terminal and well on a
     rail (NMOS on VSSA, PMOS on VDDA); its wires take the same sides as the live slice's."""
     c = ly.create_cell(name)
@@ -181,11 +207,12 @@ def wdac_slice(name, dummy):
     terms += Dev("pmos", 1.0, 0.5).place(c, 21.8, ("RFR", "S", "FN"))                   # XMN
     terms += ntap(c, 23.6, "S")
     box(c, "NWell", 17.7, -0.6, 24.5, 1.6)
-    tr = slice_tracks()
+    tr = slice_tracks(lower)
     if dummy:
         wire(c, terms, tr, both=("VSSA", "VDDA"), rail=lambda net, x: "VSSA" if x < 4.5 else "VDDA")
         return c
-    # the code input: both first-stage gates share one Metal1 bar, and T its own track
+
+    # code input
     box(c, "M1", 3.4 + 0.405 - 0.13, -0.41, 5.0 + 0.405 + 0.13, -0.25)
     wire(c, terms, tr, both=("VSSA", "VDDA"))
     spans = {}
@@ -198,142 +225,209 @@ def wdac_slice(name, dummy):
     return c
 
 
-def wdac():
-    top = ly.create_cell("wdac")
-    live, dead = wdac_slice("wdac_slice", False), wdac_slice("wdac_slice_dummy", True)
-    positions = {16 + o: k for k, o in enumerate(ORDER)}  # array position 1..31 -> code index
-    for p in range(33):
-        x = p * PITCH
-        if p in (0, 32):
-            top.insert(pya.DCellInstArray(dead.cell_index(), pya.DTrans(x, 0)))
-        else:
-            k = positions[p]
-            top.insert(pya.DCellInstArray(live.cell_index(), pya.DTrans(x, 0)))
-            label(top, "M3", f"T{k}", x + 3.05, WB["T"])
-    # periphery, right of the array
-    X = 33 * PITCH + 1.0
+def wdac_end(name, lower):
+    """Dummy unit source with every terminal on VDDA, set 1.9 um in so that its well clears
+    the S well of the slice beside it."""
+    c = ly.create_cell(name)
+    terms = ntap(c, 2.2, "VDDA")
+    terms += Dev("pmos", 4.0, 1.0, flip=True).place(c, 3.8, ("VDDA", "VDDA", "VDDA"))
+    box(c, "NWell", 1.9, -0.6, 5.79, 4.6)
+    wire(c, terms, slice_tracks(lower), both=("VSSA", "VDDA"))
+    return c
+
+
+def wdac_side_a(cell, x):
     terms = []
-    # SD well: the shared dummy pair, a tie beside each long device (latch-up distance)
-    dp = Dev("pmos", 31.0, 0.5, ng=31)
-    x = X + 0.7
-    terms += ntap(top, x, "SD")
-    x += 1.6
-    terms += dp.place(top, x, ("VG", "SD", "FP"))
-    x += dp.aw + 0.8
-    terms += ntap(top, x, "SD")
-    x += 1.6
-    terms += dp.place(top, x, ("VG", "SD", "FN"))
-    x += dp.aw + 0.8
-    terms += ntap(top, x, "SD")
-    box(top, "NWell", X + 0.4, -0.6, x + 0.91, 1.6)
-    # VDDA well: neutralisation devices and the cascode replica source
-    X2 = x + 0.91 + 1.9
-    x = X2 + 0.31
-    xp = Dev("pmos", NEUT * 0.5, 0.5, ng=NEUT)
-    terms += ntap(top, x, "VDDA")
-    x += 1.6
-    terms += xp.place(top, x, ("RFG", "FN", "FN"))
-    x += xp.aw + 0.8
-    terms += ntap(top, x, "VDDA")
-    x += 1.6
-    terms += xp.place(top, x, ("RFR", "FP", "FP"))
-    x += xp.aw + 0.8
-    terms += ntap(top, x, "VDDA")
+
+    # shared dummy pair, SD well
+    dp = Dev("pmos", 32.0, 0.5, ng=8)
+    well = x + 0.4
+    x += 0.7
+    for nets in (("VG", "SD", "FP"), ("VG", "SD", "FN")):
+        terms += ntap(cell, x, "SD")
+        x += 1.6
+        terms += dp.place(cell, x, nets)
+        x += dp.aw + 0.8
+    terms += ntap(cell, x, "SD")
+    box(cell, "NWell", well, -0.6, x + 0.91, 1.6)
+    return terms, x + 0.91
+
+
+def wdac_side_b(cell, x):
+    terms = []
+
+    # neutralisation and cascode replica source, VDDA well
+    well = x
+    x += 0.31
+    xp = Dev("pmos", NEUT_W, 0.5, ng=5)
+    for nets in (("RFG", "FN", "FN"), ("RFR", "FP", "FP")):
+        terms += ntap(cell, x, "VDDA")
+        x += 1.6
+        terms += xp.place(cell, x, nets)
+        x += xp.aw + 0.8
+    terms += ntap(cell, x, "VDDA")
     x += 1.6
     ru = Dev("pmos", 8.0, 1.0, ng=2, flip=True)
-    terms += ru.place(top, x, ("VBP", "VDDA", "VCAS"))
+    terms += ru.place(cell, x, ("VBP", "VDDA", "VCAS"))
     x += ru.aw + 0.8
-    terms += ntap(top, x, "VDDA")
-    box(top, "NWell", X2, -0.6, x + 0.91, 4.6)
-    # substrate: folding diodes and the cascode replica
-    x += 0.91 + 0.6
+    terms += ntap(cell, x, "VDDA")
+    box(cell, "NWell", well, -0.6, x + 0.91, 4.6)
+    return terms, x + 0.91
+
+
+def folding_diode(cell, x, net):
     fd = Dev("nmos", 40.0, 0.5, ng=40, flip=True)
-    terms += ptap(top, x, "VSSA")
+    terms = ptap(cell, x, "VSSA")
     x += 2.0
-    terms += fd.place(top, x, ("FP", "VSSA", "FP"))
+    terms += fd.place(cell, x, (net, "VSSA", net))
     x += fd.aw + 0.8
-    terms += ptap(top, x, "VSSA")
-    x += 2.0
-    terms += fd.place(top, x, ("FN", "VSSA", "FN"))
-    x += fd.aw + 0.8
-    terms += ptap(top, x, "VSSA")
-    x += 2.0
+    terms += ptap(cell, x, "VSSA")
+    return terms, x + 1.5
+
+
+def cascode_replica(cell, x):
+    x += 0.5
     rk = Dev("nmos", 5.0, 0.3, ng=5)
-    terms += rk.place(top, x, ("VCAS", "RK", "VCAS"))
+    terms = rk.place(cell, x, ("VCAS", "RK", "VCAS"))
     x += rk.aw + 1.2
     rf = Dev("nmos", 5.0, 0.5, ng=5, flip=True)
-    terms += rf.place(top, x, ("RK", "VSSA", "RK"))
+    terms += rf.place(cell, x, ("RK", "VSSA", "RK"))
     x += rf.aw + 0.8
-    terms += ptap(top, x, "VSSA")
-    xend = x + 1.5
-    tr = slice_tracks()
+    terms += ptap(cell, x, "VSSA")
+    return terms, x + 1.5
+
+
+def wdac_row(name, lower, slices):
+    row = ly.create_cell(name)
+    for cell, x in slices:
+        row.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, 0)))
+
+    # periphery
+    x = column_x(COLUMNS + 1) + END + 1.0
+    xd = x + 23.0
+    terms, x = (wdac_side_b if lower else wdac_side_a)(row, x)
+    if x > xd - 0.6:
+        raise ValueError(f"{name}: periphery overlaps the folding diode")
+    more, x = folding_diode(row, xd, "FN" if lower else "FP")
+    terms += more
+    if lower:
+        more, x = cascode_replica(row, x)
+        terms += more
+    xend = x
+    tr = slice_tracks(lower)
     tr["VG"] = {"top": (WT["TB"], "M3")}
     tr["VCAS"] = {"top": (WT["TD"], "M3")}
     tr["RK"] = {"bottom": (WB["U"], "M3")}
-    wire(top, terms, tr, both=("VSSA", "VDDA"))
+    wire(row, terms, tr, both=("VSSA", "VDDA"))
     spans = {}
-    for net, x, y, d in terms:
+    for net, tx, ty, d in terms:
         if net in ("VG", "VCAS", "RK"):
-            lo, hi = spans.get(net, (x, x))
-            spans[net] = (min(lo, x), max(hi, x))
-    # the cap of the cascode bias: top plate VCAS (TopMetal1), bottom plate VSSA (Metal5)
-    xc = xend + 6.0
-    cap = ly.create_cell("cmim", "SG13_dev", {"w": "20u", "l": "20u"})
-    yc = WT["VSSA"] - 10.0
-    top.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(xc, yc)))
-    for k in range(8):
-        via(top, "M4", "M5", xc + 1.0 + 2.5 * k, WT["VSSA"])
-    xv = xc - 3.0
-    box(top, "TM1", xv - 0.82, WT["TD"] - 0.82, xc + 1.0, WT["TD"] + 0.82)
-    via(top, "M5", "TM1", xv, WT["TD"])
-    via(top, "M3", "M5", xv, WT["TD"])
-    spans["VCAS"] = (spans["VCAS"][0], xv)
+            lo, hi = spans.get(net, (tx, tx))
+            spans[net] = (min(lo, tx), max(hi, tx))
+    shield_end = xend
+
+    # cascode bias cap: top plate VCAS (TopMetal1), bottom plate VSSA (Metal5)
+    if lower:
+        xc = xend + 6.0
+        cap = ly.create_cell("cmim", "SG13_dev", {"w": "20u", "l": "20u"})
+        row.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(xc, WT["VSSA"] - 10.0)))
+        for k in range(8):
+            via(row, "M4", "M5", xc + 1.0 + 2.5 * k, WT["VSSA"])
+        xv = xc - 3.0
+        box(row, "TM1", xv - 0.82, WT["TD"] - 0.82, xc + 1.0, WT["TD"] + 0.82)
+        via(row, "M5", "TM1", xv, WT["TD"])
+        via(row, "M3", "M5", xv, WT["TD"])
+        spans["VCAS"] = (spans["VCAS"][0], xv)
+        shield_end = xc + 21.0
     for net, (lo, hi) in spans.items():
         y = tr[net].get("top", tr[net].get("bottom"))[0]
-        track(top, "M3", y, lo - 0.3, hi + 0.3)
-    # global tracks
-    x0, x1 = -1.0, xend
-    for net, y in WB.items():
-        if net in ("FP", "FN", "SD", "VBP"):
-            track(top, "M3", y, x0, x1)
-    track(top, "M3", WB["VDDA"], x0, x1, 0.6)
-    track(top, "M3", WB["VSSA"], x0, x1, 0.8)
-    track(top, "M3", WT["VDDA"], x0, x1, 0.6)
-    track(top, "M3", WT["VSSA"], x0, x1, 0.8)
-    track(top, "M4", WT["VSSA"], x0, xc + 21.0, 0.8)
-    track(top, "M4", WT["RFR"], x0, x1, 0.4)
-    track(top, "M4", WT["RFG"], x0, x1, 0.4)
-    for x in [x0 + 0.5 + 25.0 * k for k in range(int((x1 - x0) / 25.0) + 1)]:
-        via(top, "M3", "M4", x, WT["VSSA"])  # shield layers joined along the array
-    for x in (x0 + 0.3, x1 - 0.3):  # the two VSSA rails joined at both ends
-        box(top, "M2", x - 0.1, WB["VSSA"], x + 0.1, WT["VSSA"])
-        via(top, "M2", "M3", x, WB["VSSA"])
-        via(top, "M2", "M3", x, WT["VSSA"])
-    for net, y in (("FP", WB["FP"]), ("FN", WB["FN"]), ("VBP", WB["VBP"]), ("VDDA", WB["VDDA"]), ("VSSA", WB["VSSA"])):
-        label(top, "M3", net, x0 + 0.2, y)
-    label(top, "M4", "RFG", x0 + 0.2, WT["RFG"])
-    label(top, "M4", "RFR", x0 + 0.2, WT["RFR"])
-    label(top, "M3", "VG", spans["VG"][0], WT["TB"])
-    label(top, "M3", "VCAS", spans["VCAS"][0], WT["TD"])
+        track(row, "M3", y, lo - 0.3, hi + 0.3)
+
+    # row tracks
+    x0, x1 = ROW_START, xend
+    for net in ("SD", "VBP"):
+        track(row, "M3", WB[net], x0, x1)
+    track(row, "M3", WB["VDDA"], x0, x1, 0.6)
+    track(row, "M3", WB["VSSA"], x0, x1, 0.8)
+    track(row, "M3", WT["VDDA"], x0, x1, 0.6)
+    track(row, "M3", WT["VSSA"], x0, x1, 0.8)
+    track(row, "M4", WT["VSSA"], x0, shield_end, 0.8)
+    track(row, "M4", WT["RFR"], x0, x1, 0.4)
+    track(row, "M4", WT["RFG"], x0, x1, 0.4)
+    for xs in [x0 + 0.5 + 25.0 * k for k in range(int((x1 - x0) / 25.0) + 1)]:
+        via(row, "M3", "M4", xs, WT["VSSA"])
+    for xs in (x0 + 0.3, x1 - 0.3):
+        box(row, "M2", xs - 0.1, WB["VSSA"], xs + 0.1, WT["VSSA"])
+        via(row, "M2", "M3", xs, WB["VSSA"])
+        via(row, "M2", "M3", xs, WT["VSSA"])
+    fx = [tx for net, tx, ty, d in terms if net in ("FP", "FN")]
+    return row, spans, (min(fx), max(fx))
+
+
+def wdac():
+    top = ly.create_cell("wdac")
+    order, spare = slice_order()
+    code = {p: k for k, p in enumerate(order)}
+    cells = {lower: (wdac_slice("wdac_slice_" + "ab"[lower], False, lower),
+                     wdac_slice("wdac_dummy_" + "ab"[lower], True, lower),
+                     wdac_end("wdac_end_" + "ab"[lower], lower)) for lower in (False, True)}
+    rows, spans, reach = {}, {}, []
+    for lower in (False, True):
+        live, dead, end = cells[lower]
+        r = -1 if lower else 1
+        slices = [(end, 0.0), (end, column_x(COLUMNS + 1))]
+        for column in range(1, COLUMNS + 1):
+            x = column_x(column)
+            k = code.get((column, r))
+            slices.append((dead if k is None else live, x))
+            if k is not None:
+                y = mirror_y(WB["T"]) if lower else WB["T"]
+                label(top, "M3", f"T{k}", x + 3.05, y)
+        rows[lower], spans[lower], fx = wdac_row("wdac_row_" + "ab"[lower], lower, slices)
+        reach += fx
+    top.insert(pya.DCellInstArray(rows[False].cell_index(), pya.DTrans(0, 0)))
+    top.insert(pya.DCellInstArray(rows[True].cell_index(), pya.DTrans(pya.DTrans.M0, 0, 2 * AXIS)))
+
+    # FP and FN, one pair for both rows
+    lo, hi = column_x(1) + 20.5, max(reach) + 0.3
+    track(top, "M3", AXIS + PAIR, lo, hi)
+    track(top, "M3", AXIS - PAIR, lo, hi)
+
+    # rows joined left of the array
+    for net, x in JOINS.items():
+        y = WB[net]
+        box(top, "M2", x - 0.1, y, x + 0.1, mirror_y(y))
+        via(top, "M2", "M3", x, y)
+        via(top, "M2", "M3", x, mirror_y(y))
+    for net, x in GATE_JOINS.items():
+        y = WT[net]
+        box(top, "M5", x - 0.2, y, x + 0.2, mirror_y(y))
+        via(top, "M4", "M5", x, y)
+        via(top, "M4", "M5", x, mirror_y(y))
+
+    # ports
+    label(top, "M3", "FP", lo + 0.2, AXIS + PAIR)
+    label(top, "M3", "FN", lo + 0.2, AXIS - PAIR)
+    for net in ("VBP", "VDDA", "VSSA"):
+        label(top, "M3", net, ROW_START + 0.2, WB[net])
+    label(top, "M4", "RFG", ROW_START + 0.2, WT["RFG"])
+    label(top, "M4", "RFR", ROW_START + 0.2, WT["RFR"])
+    label(top, "M3", "VG", spans[False]["VG"][0], WT["TB"])
+    label(top, "M3", "VCAS", spans[True]["VCAS"][0], mirror_y(WT["TD"]))
     return top
 
 
-# ---------------------------------------------------------------- mixer
-# One row again, in groups: enable drivers, LO polarity mux, first buffer stages, the second
-# buffer stages with the quad, the output crossover, then the mirror (gate switches, pull-downs,
-# the four outputs and their cascodes). Each net's track side is fixed below; each device is
-# flipped so that its gate reaches its net's side. The A chain of the LO (LA, LAB, LOA) runs on
-# the top channel and the B chain (LB, LBB, LOB) as its mirror image on the bottom channel: LOA
-# and LOB are each the first track of their channel, drive two quad gates each, and have the
-# same length, so the two LO phases see one load. The mirror outputs and their cascodes sit
-# P N N P, so the IFP and IFN halves share one centroid.
+# MIXER
+# The LO chains A and B run as mirror images on the top and bottom channels, and LOA and LOB
+# are the first track of their channel with equal length, so both LO phases see one load.
+# The mirror outputs sit P N N P so that the IFP and IFN halves share one centroid.
 MTOP = {"LOP", "LON", "LA", "LAB", "NB", "LOA", "DP", "DN", "IFP", "IFN",
         "GAP", "GAN", "GBP", "GBN", "MAP", "MBP", "MAN", "MBN"}
 MBOT = {"FP", "FN", "VCAS", "INT", "INTH", "CHOP", "INTB", "INTD", "INTHB", "INTHD", "CHB", "CHD",
         "LB", "LBB", "NA", "LOB", "SP", "SN"}
 RAILS = ("VDDA", "VSSA")
 N, P = "nmos", "pmos"
-# name, kind, w, l, drain, gate, source (as in cells/mixer.sp)
+# name, kind, w, l, drain, gate, source
 MIXER = [
     ["ptap"],
     ("XMIN1", N, .3, .13, "INTB", "INT", "VSSA"), ("XMIN2", N, .3, .13, "INTD", "INTB", "VSSA"),
@@ -421,7 +515,7 @@ def mixer():
     for x1, x2 in wells:
         box(top, "NWell", x1, -0.6, x2, 2.6)
     xend = x
-    # tracks: LOA and LOB first on their sides, the rest packed in order of their left ends
+    # track assignment
     spans = {}
     for net, tx, ty, d in terms:
         if net in RAILS:
@@ -461,6 +555,7 @@ def mixer():
     return top
 
 
+# OUTPUT
 cells = {"wdac": wdac, "mixer": mixer}
 os.makedirs(OUT, exist_ok=True)
 only = os.environ.get("CELLS", "wdac mixer").split()
