@@ -3,7 +3,7 @@ CORNER ?= typ_1p20V_27C
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sense offset-slow controller-smoke test pytest lock clean
+.PHONY: all sense offset-slow offset-corners controller-smoke crossings test pytest lock clean layout layout-png
 
 all: rtl
 
@@ -17,6 +17,39 @@ sense: rtl
 offset-slow: rtl
 	OFFSET_MODES=500k,250k signoff sim signoff/sensor.toml offset --corner $(CORNER) --samples 10 --out build/offset_slow
 
+# Shortest bench of each block at the crossed corners, outside CI (make -j4 crossings).
+# if_common_mode sweeps supply and temperature by itself, so it runs only where the
+# process or the passives are crossed.
+CROSSED_BENCHES := satdet_threshold wdac_headroom lo_buffer comparator_decision cdac_settle
+CROSSED_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/crossings.toml)
+CROSSED_PASSIVES := $(filter %_rc_bcs %_rc_wcs sf_% fs_%,$(CROSSED_CORNERS))
+
+crossings: $(addprefix build/crossings/,$(CROSSED_BENCHES)) build/crossings/if_common_mode
+
+build/crossings/if_common_mode: CROSSED_CORNERS := $(CROSSED_PASSIVES)
+build/crossings/%: rtl
+	@mkdir -p $(@D)
+	@for corner in $(CROSSED_CORNERS); do \
+	  signoff sim benches/crossings.toml $* --corner $$corner > $@.$$corner.log 2>&1; \
+	  grep '^row' $@.$$corner.log; \
+	done
+
+# Offset at the slow and fast corners with the 250 kHz mode. A smaller OFFSET_SAMPLES must
+# still take in the worst samples at typical, because samples run from the first.
+OFFSET_SAMPLES ?= 10
+OFFSET_JOBS ?= 3
+offset-corners:
+	OFFSET_MODES=500k,250k signoff sim signoff/sensor.toml offset --corner slow_1p08V_0C,fast_1p32V_85C --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) --out build/offset_corners
+
+# Drawn blocks: wdac and mixer from the kit's PCells
+KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout:
+	$(KLAYOUT_ENV) klayout -zz -r layout/draw.py
+
+# Small pictures of both layouts, committed in doc/
+layout-png: layout
+	$(KLAYOUT_ENV) klayout -zz -r layout/png.py
+
 controller-smoke: rtl
 	ngspice -b benches/controller_smoke.sp
 
@@ -24,7 +57,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, whole
-test: rtl pytest
+test: rtl pytest layout
 	@set -e; for config in $(SIGNED); do signoff run $$config; done
 
 lock:

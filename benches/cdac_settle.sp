@@ -9,7 +9,7 @@
 .param tint=2u
 .param tstart={treset + 125n}
 .param tstop={tstart + tint}
-.param tsample={tstop + 2n}
+.param tsample={tstop + 10n}
 .param tfirst={tsample + 31.25n}
 .param tmsb1={tsample + 62.5n}
 .param tmsb2={tsample + 125n}
@@ -47,10 +47,33 @@ RD2 d2_src d2 100
 RD1 d1_src d1 100
 RD0 d0_src d0 100
 
-* INTEGRATION CURRENTS
-* The sinks stop 2 ns before EN_N rises, so the IF drop is static at the sampling instant.
-ISP ifp 0 pwl(0 0 {tstart} 0 {tstart + tedge} 4.84u {tstop} 4.84u {tstop + tedge} 0)
-ISN ifn 0 pwl(0 0 {tstart} 0 {tstart + tedge} 4.0u {tstop} 4.0u {tstop + tedge} 0)
+* INTEGRATION CURRENT
+* The core's own first stage and one mixer set the common mode at the corner, with the LO
+* static and no RF. INT falls 10 ns before EN_N rises, so the IF drop is static at the
+* sampling instant. The extracted mixer takes several ns to turn off at slow, and with 2 ns
+* the first step read 1.7 LSB off.
+VBENCH vbench 0 {vdd}
+IBIAS vbench ibias 10u
+XBIAS ibias vbp vg nbias isat vdda 0 bias
+RRF rf 0 50
+XRF rf rfg rfr vg 0 wdac_rf
+XWDAC rfg rfr vg code code code code code code code code code code code code code code code code
++ code code code code code code code code code code code code code code code vbp fp fn vcas vdda 0 wdac
+XMIX fp fn vcas lop lon chop int inth mp mn vdda 0 mixer
+VSP ifp mp 0
+VSN ifn mn 0
+VCODE code 0 0
+VLOP lop 0 {vdd}
+VLON lon 0 0
+VCHOP chop 0 0
+VINTH inth 0 {vdd}
+VINT int 0 pwl(0 0 {tstart} 0 {tstart + tedge} {vdd} {tstop} {vdd} {tstop + tedge} 0)
+
+* SIGNAL
+* 0.84 uA of differential current, about 55 LSB on the top plates, split evenly between the
+* sides so that the common mode stays the core's.
+ISP ifp 0 pwl(0 0 {tstart} 0 {tstart + tedge} 0.42u {tstop} 0.42u {tstop + tedge} 0)
+ISN vdda ifn pwl(0 0 {tstart} 0 {tstart + tedge} 0.42u {tstop} 0.42u {tstop + tedge} 0)
 
 * DEVICE UNDER TEST AND COMPARATOR LOAD
 * CLKC stays low, so comparator kickback is left out of the settling figures.
@@ -64,6 +87,8 @@ COUT out 0 5f
 .ic v(topp)=0.95 v(topn)=0.90 v(ifp)=0.75 v(ifn)=0.80
 
 .csparam supply = {vdd}
+.csparam t_int_start = {tstart + 20n}
+.csparam t_int_stop = {tstop}
 .csparam t_reset_end = {tstart - 0.2n}
 .csparam t_sample = {tsample - 0.5n}
 .csparam t_first = {tfirst}
@@ -74,7 +99,7 @@ COUT out 0 5f
 .csparam t_end = {tend}
 
 .control
-save v(topp) v(topn) v(ifp) v(ifn) v(xdut.lowp) v(xdut.lown) v(xdut.platep7) v(xdut.platen7)
+save v(topp) v(topn) v(ifp) v(ifn) v(xdut.lowp) v(xdut.lown) v(xdut.platep7) v(xdut.platen7) i(vsp) i(vsn)
 tran 50p $&t_end 0 0.5n
 
 * Resample on the 50 ps grid so that a time maps to an index. meas is not used because its
@@ -143,7 +168,10 @@ let t_msb = 1e9 * vecmax(settle[1,2])
 let t_mid = 1e9 * vecmax(settle[3,4])
 let drop_pm = 1000 * drop_p
 let drop_nm = 1000 * drop_n
+let window = (time ge t_int_start) and (time le t_int_stop)
+let current = 1e6 * (mean((i(vsp) + i(vsn)) * window) / mean(window)) / 2
 echo "IF drops at sampling: P $&drop_pm mV, N $&drop_nm mV"
+echo "if_current_ua = $&current"
 echo "reset_if_mv = $&reset_if"
 echo "reset_top_mv = $&reset_top"
 echo "reset_plate_mv = $&reset_plate"
@@ -152,4 +180,5 @@ echo "first_error_lsb = $&error"
 echo "t_first_ns = $&t_step1"
 echo "t_msb_ns = $&t_msb"
 echo "t_mid_ns = $&t_mid"
+rusage all
 .endc

@@ -11,10 +11,13 @@ VCLK clks 0 pulse(0 {vdd} 15.625n 0.2n 0.2n 15.425n 31.25n)
 RCLK clks clkc 100
 
 * INPUTS
-* The differential input ramps from -5 mV to +5 mV over 100 decisions (0.1 mV a decision)
-* around a common mode of 0.95 V, starting after one settling clock.
-VINP srcp 0 pwl(0 0.9475 31.25n 0.9475 3.15625u 0.9525)
-VINN srcn 0 pwl(0 0.9525 31.25n 0.9525 3.15625u 0.9475)
+* The differential input ramps from -5 mV to +5 mV over 100 decisions (0.1 mV a decision),
+* starting after one settling clock. The common mode ramp_common is the top plates' during
+* conversion at this corner and sample, and pecan_listen.comparator_offset sets it from a
+* window run of the core's first stage, mixer and array.
+VCM cm 0 {ramp_common}
+VINP srcp cm pwl(0 -2.5m 31.25n -2.5m 3.15625u 2.5m)
+VINN srcn cm pwl(0 2.5m 31.25n 2.5m 3.15625u -2.5m)
 
 * top plates of the capacitor arrays
 RSP srcp inp 100
@@ -43,6 +46,7 @@ let high = (time ge period * 1.5) and (v(out) gt supply / 2)
 let first = vecmin(time * high + 1 * (1 - high))
 let decision = floor(first / period - 0.5) + 0.5
 let vos_mv = -5 + 10 * (decision * period - 31.25e-9) / 3.125e-6
-echo "vos_mv = $&vos_mv"
+echo "result vos_mv = $&vos_mv"
+rusage all
 .endc
 .end

@@ -1,11 +1,15 @@
 .subckt bias IBIAS VBP VG NBIAS ISAT VDDA VSSA
 * REFERENCE
-XMN0 IBIAS IBIAS VSSA VSSA sg13_lv_nmos w=20u l=2u ng=4  $ 0.5 uA/um, 2 um long so the copies hold under unequal VDS
+* A cascode diode on top of the reference gives the unit-source copy its own cascode gate,
+* so that copy sees the reference's VDS at every supply instead of VDDA less a PMOS VSG.
+XMC0 IBIAS IBIAS REF VSSA sg13_lv_nmos w=10u l=0.5u ng=2  $ cascode diode, twice the reference density
+XMN0 REF REF VSSA VSSA sg13_lv_nmos w=20u l=2u ng=4      $ 0.5 uA/um, 2 um long so the copies hold under unequal VDS
 
 * NMOS COPIES
-XMN1 VBP IBIAS VSSA VSSA sg13_lv_nmos w=17.6u l=2u ng=4  $ 10 uA for the unit-source diode, narrower because DIBL adds 20 percent at its higher VDS
-XMN2 ISAT IBIAS VSSA VSSA sg13_lv_nmos w=17.6u l=2u ng=4 $ 10 uA through the satdet threshold resistor, DIBL as above
-XMN3 VG IBIAS VSSA VSSA sg13_lv_nmos w=4u l=2u           $ 2 uA through the replica PMOS
+XMC1 VBP IBIAS CAS1 VSSA sg13_lv_nmos w=10u l=0.5u ng=2  $ holds the copy drain at the reference VGS, 0.09 V above VDSAT at slow
+XMN1 CAS1 REF VSSA VSSA sg13_lv_nmos w=21u l=2u ng=4     $ 10.5 uA for the unit-source diode, 5 percent up so the slow-corner drop keeps the top plates above 0.8 V
+XMN2 ISAT REF VSSA VSSA sg13_lv_nmos w=17.6u l=2u ng=4   $ 10 uA through the satdet threshold resistor, narrower because DIBL adds 20 percent at its higher VDS
+XMN3 VG REF VSSA VSSA sg13_lv_nmos w=4u l=2u             $ 2 uA through the replica PMOS
 
 * UNIT-SOURCE DIODE
 XMP1 VBP VBP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2        $ twice a 4/1 unit source at twice its 5 uA

@@ -63,8 +63,10 @@ the circuit or the sequence and a bench or test that covers it. Rows marked open
        500 kHz mode and up to 10.9 LSB with CHOP held low (schematic, offset bench of the
        full signoff run of commit 5c0d036), so toggling every 4 steps is not
        needed. The signed-off ``offset`` row runs the 500 kHz mode; the 250 kHz mode is
-       ``make offset-slow`` because it triples the bench time. Slow and fast corners are
-       not rerun (``offset_corners``).
+       ``make offset-slow`` because it triples the bench time. At the slow and fast
+       corners, on the cells with the cascoded k mirror, ``make offset-corners`` left a
+       chopped term of up to 5.9 LSB in the 250 kHz mode (samples 1 to 6), which is open
+       (``offset_corners``).
      - ``offset`` (500 kHz mode, 10 samples) and ``make offset-slow`` (both modes).
 
 Found while building
@@ -108,8 +110,10 @@ not faults of the plan's budgets but of its sequence or its assumptions.
    * - After an overflowed reading, back to back, SAT must fall within about 3 clocks of
        RS_N falling, or the next reading sets OVF at its first integration clock.
      - moderate
-     - Open, listed as ``sat_recovery``.
-     - none yet
+     - None needed. SAT fell 10.5, 12.4 and 10.1 ns after RS_N at typical, slow and fast,
+       with both arrays resetting from P nodes 0.75 V and N nodes 0.45 V below VDDA
+       (schematic, ``signoff sim`` of ``sat_recovery``).
+     - ``sat_recovery`` at every corner.
    * - The comparator offset is 1.2 to 1.6 mV sigma, not 1 mV, because the preamplifier
        gain at a 0.95 V common mode is only 4 to 7.
      - moderate
@@ -120,5 +124,81 @@ not faults of the plan's budgets but of its sequence or its assumptions.
        against 0.545 to 0.66 V).
      - moderate
      - ISAT now comes from the bias cell in the bench, so its current error is included.
-       Mismatch samples of the threshold are not run yet (``satdet_mismatch``).
-     - ``satdet_threshold`` at every corner.
+       Over 10 mismatch samples at typical the threshold ran from 0.585 to 0.620 V
+       (schematic, ``signoff sim`` of ``satdet_threshold`` with 10 samples).
+     - ``satdet_threshold`` at every corner, and its two mismatch rows at typical.
+
+Review of the first landing
+---------------------------
+
+The first landing was reviewed by reading its netlists, benches, controller and results.
+Its findings, most serious first, with the fix and what covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The IF current followed VDDA through the k mirror, because the quad sources sit at
+       VDDA less a quad VGS while the folding diode's drain sits at its own VGS. It ran from
+       3.8 uA a side at slow to 6.2 uA at fast, and every fast-corner reading set OVF.
+     - serious
+     - Cascodes on the mirror outputs with their gate VCAS from a replica in wdac hold the
+       output drains near FP, so k is its geometric 1/20 (``doc/failures.rst``, overflow
+       at the fast corner).
+     - ``if_drop``, ``if_drop_250k`` and ``if_mirror_drain`` of ``if_common_mode`` at
+       every corner, each at 1.08, 1.2 and 1.32 V and at 0, 27 and 85 C, and
+       ``function_flags`` of ``sense`` at every corner.
+   * - The sense bench could not see the Q path. At an RF phase of 30 degrees Q carried 0.5
+       to 2 percent of the power, so a dead Q path passed.
+     - serious
+     - The on-LO tone's RF phase is 93 degrees, which puts I and Q near equal at typical, and
+       ``sense`` prints ``iq_ratio``, the smaller over the larger of the two.
+     - ``iq_balance`` (at least 0.7) of ``sense`` at every corner, and
+       ``tests/test_figures.py``.
+   * - Rejection read from codes at reltol 3e-3 is partly numerical, since the last
+       decisions carry about one LSB of solver uncertainty.
+     - moderate
+     - Open. A study at reltol 3e-4 was started on the quiet and off-LO readings and stopped
+       unfinished after 72 CPU minutes each. The readings also moved to smooth LO sources and
+       chgtol 1e-13 for time, which turns the on-LO vector by 5 degrees at the same length
+       against the pulse sources (``sense_cost``).
+     - None yet (``sense_tolerance`` and ``sense_cost`` in ``signoff/pending``). The
+       rejection diagnostic from the top plates, ``reject_analog_db``, carries no code
+       rounding.
+   * - Block benches ran at typical levels at every corner (offset IF level, comparator
+       ramp common mode, cdac_settle currents).
+     - moderate
+     - Each bench first runs bias, wdac_rf, wdac and a mixer at its corner and takes the IF
+       level, current, capacitance and common mode from that run. The comparator ramp became
+       the command bench ``comparator_offset`` for this.
+     - ``offset``, ``comparator_offset`` and ``cdac_settle`` at their corners, and
+       ``make offset-corners`` (``doc/offset_corners.rst``). The fast corner shows an open
+       comparator offset (``comparator_offset_fast`` in ``signoff/pending``).
+   * - The offset figure missed the converter's transfer centre, which lies between codes
+       127 and 128.
+     - moderate
+     - ``offset_lsb`` is the distance of the returned code floor(127.5 - x) from 127.5, worst
+       of I, Q and both relative signs of the comparator and mixer terms.
+     - ``tests/test_offset_code.py`` (offsets of both signs near 4 LSB, in both orders) and
+       the ``offset`` row over 10 samples.
+   * - Every P-side gate couples into FP through its Cgd at every code, a feedthrough with a
+       rectangular window (1.83 slice equivalents at 0.5 GHz in an AC run at typical).
+     - moderate
+     - An off PMOS from RFG to FN and its mirror from RFR to FP make the term common mode,
+       sized on the extracted wdac, which reads 0.012, 0.007 and 0.090 slice equivalents at
+       typical, slow and fast. The layout runs RFG and FP on different metals with a
+       grounded shield between them.
+     - ``wdac_feedthrough`` of ``signoff/wdac.toml`` on the extracted wdac at every corner,
+       and ``rejection`` of ``sense`` on the extracted core.
+   * - CI time. Extracted blocks, the model's block runs and planted faults would take the
+       whole run past 120 minutes.
+     - serious
+     - A reading went from about 78,000 to 26,600 time points (tanh-shaped LO, clock and
+       ripple, tmax 100 ps, chgtol 1e-13), 22 CPU minutes on the schematic. The folded wdac
+       extracts to 410 MOS rather than 499.
+     - The CPU minutes of every bench and the wall time of the whole run, recorded with
+       each landing.

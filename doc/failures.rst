@@ -96,10 +96,154 @@ their last decisions carry this numerical uncertainty of about one LSB.
 Overflow at the fast corner
 ---------------------------
 
-At 1.32 V and 85 C all four whole-core readings set OVF (``sense``, schematic), although
-their codes stayed in range (tone 66.8 LSB, rejection 30.5 dB). The IF current per side is
-about 6.1 uA at the fast corner against 5.0 uA at typical (DC operating points of bias,
-wdac and a mixer), because the unit currents and the k mirror both rise with the corner,
-and 2 us of it on the fast-corner capacitors brings the common-mode drop to the 0.595 V
-threshold. This is open. The mirror ratio must be held over corners, with longer folding
-and mirror devices or by following the unit current in the bias.
+At 1.32 V and 85 C all four whole-core readings set OVF (``sense``, schematic, first
+landing), although their codes stayed in range. The IF current per side was 6.2 uA at the
+fast corner against 5.0 uA at typical and 3.8 uA at slow (DC operating points of bias,
+wdac and a mixer). Two causes added up. The quad sources sit at VDDA less a quad VGS while
+the folding diode's drain sits at its own VGS, so the k mirror saw 0.1 V more drain at slow
+and 0.58 V more at fast, and DIBL moved k from 1/18.5 to 1/14.3. The unit current also
+moves from 4.5 to 5.7 uA over the corners. Longer mirror devices would have loaded the
+folding node, which already lags 119 degrees at 1 GHz at slow.
+
+Each mirror output now has a cascode, and its gate VCAS comes from a replica in wdac (two
+unit-source copies into five folding-diode fingers under five cascode fingers). The
+mirror output drains then sit within 19 mV of FP at every corner, supply and temperature
+(``if_common_mode``), and k is its geometric 2/40. The drop at the fast corner is now
+0.38 V at worst, so the drop plus 0.075 V of full-scale signal stays 57 mV under the
+lowest satdet threshold of 0.545 V. The remaining spread of the drop, 0.24 to 0.38 V,
+comes from the unit current and the cap corner. The signal falls with the drop, so the
+on-LO tone reads about 20 percent lower than in the first landing.
+
+LO buffer edges at the slow corner
+----------------------------------
+
+With minimum-size output inverters the quad gate edges were 121 ps at 1.08 V and 0 C,
+with 15.4 ps of skew (``lo_buffer``). Widening the output stage to 0.5/1.0 um gave 79 ps
+but left 15.2 ps of skew, because the stacked pull-down of the NAND stage and the wider
+PMOS pull-up then set unequal delays for the rising and the falling phase. A sweep of the
+output PMOS and the NAND pull-up at slow settled on 0.9 um and 1.3 um: 84 ps and 5.6 ps at
+slow, 54 ps and 4.1 ps at typical, 38 ps and 2.2 ps at fast. Wider output PMOS made the
+skew worse (27 ps at 1.2 um).
+
+Gate-to-drain feedthrough of the window DAC
+-------------------------------------------
+
+Every P-side input gate stays on RFG and couples into FP through its Cgd at every code,
+and RFR carries no signal, so the feedthrough is differential and is integrated with a
+rectangular window. An AC run of bias, wdac_rf and wdac at typical read it as 1.83 slice
+equivalents at 0.5 GHz and 3.57 at 1.0 GHz, mostly in quadrature with the slice signal.
+An off PMOS with its source on its drain from RFG to FN, and its mirror from RFR to FP,
+now makes the term common mode. The same AC run crossed zero near a width of 20 um
+(0.41 slice equivalents left at 15.5 um, -1.05 at 31 um), and the cells use 20 um.
+
+Block benches at typical conditions
+-----------------------------------
+
+The offset bench held the IF nodes at a fixed 0.37 V drop and converted its charge with a
+fixed 25.6 pF, both comparator ramps sat at 0.95 V, and ``cdac_settle`` integrated 4.84 and
+4.0 uA at every corner. With the cascoded k mirror the core integrates 3.99, 3.44 and
+4.51 uA a side at typical, slow and fast, so the top plates convert near 0.91, 0.78 and
+1.04 V. Each of these benches now takes its conditions from its own corner. The offset and
+comparator offset benches first run bias, wdac_rf, wdac and one mixer with the LO static
+and no RF into one array for a whole window, and take the IF level of each half window,
+the side capacitance and the top-plate common mode (the drop plus VDDA/2) from that run.
+``cdac_settle`` and ``comparator_kickback`` integrate the mixer's own current onto the array
+under test.
+
+Conversion common mode below the cdac_first_cm floor at slow
+------------------------------------------------------------
+
+With the core's own current, ``cdac_first_cm`` read 0.908 V at typical, 0.782 V at slow and
+1.044 V at fast (``signoff sim`` of ``cdac_settle``, schematic), against 0.8 to 1.1 V. At
+slow the drop was only 0.24 V, and the top plates sit at the drop plus VDDA/2. Most of the
+spread of the drop came from the unit current, 4.52, 5.15 and 5.73 uA at slow, typical and
+fast, because the NMOS copy of IBIAS that feeds the unit-source diode sat at VDDA less a
+PMOS VSG (0.52 to 0.86 V) while the reference sat at its own VGS, and DIBL moved the copy
+from 9.3 to 11.3 uA. A cascode diode now sits on top of the reference and gives that copy
+a cascode, so its drain stays within 16 mV of the reference's and it carries 10.6 to
+10.8 uA at every corner (DC operating points of bias, wdac_rf and wdac), and the copy is
+sized 5 percent up. ``cdac_first_cm`` now reads 0.918, 0.814 and 1.027 V (extracted mixer,
+``signoff sim`` of ``cdac_settle``).
+
+First-step error of cdac_settle with the extracted mixer
+--------------------------------------------------------
+
+With the extracted mixer in ``cdac_settle``, the first step read 1.58 LSB off charge
+conservation at slow (1.73 LSB with the bias cascode), against -0.24 LSB with the
+schematic mixer. INT fell only 2 ns before EN_N rose, and the extracted mixer, with its
+wiring on the mirror gates, took longer than that to turn off at slow, so the IF nodes
+still moved at the instant the figure takes as the sampling point. With INT falling 10 ns
+earlier the same run reads -0.23 LSB. In the core INT falls half a clock after EN_N, and
+the top-plate charge is frozen by EN_N, so this was the bench and not the circuit.
+
+The window DAC drawn as one row
+-------------------------------
+
+The first drawn wdac was one row of devices 1063 um long, so FP and FN each carried about
+1 mm of wire (117 and 131 fF) and a single slice lost 1.6 dB at 0.5 GHz and 3.4 dB at
+1 GHz against the schematic (AC run of the extracted wdac at typical). Its extracted
+netlist also held 499 MOS against 288 in the schematic, because multi-finger devices are
+extracted finger by finger, which slowed every whole-core reading by about 30 percent. The
+array is now folded into two rows about a central FP/FN channel (523 by 47 um), with fewer,
+wider fingers in the dummy pair, and FP and FN carry 88 fF each, a slice loses 1.3 and
+2.7 dB, and the extraction holds 410 MOS.
+
+Neutralisation sized on the schematic
+-------------------------------------
+
+The neutralisation devices were first sized from an AC run of the schematic. Drawn, the
+block's code-0 feedthrough read 0.78 slice equivalents at 0.5 GHz and 1.40 at 1 GHz
+(``wdac_feedthrough``, extracted), because the model gives separate fingers about 25
+percent more gate coupling than the same device written with ng, and the drawn wiring adds
+about 3 fF from RFG to FN. Their width is now set from the extracted feedthrough (15 um),
+which reads 0.012, 0.007 and 0.090 at typical, slow and fast. The schematic alone is now
+under-neutralised (0.35 slice equivalents at 0.5 GHz and 0.69 at 1 GHz in the AC run at
+typical), so only the extracted wdac shows the designed feedthrough.
+
+Corner common mode in a plain deck
+----------------------------------
+
+A second circuit built with ``circbyline`` in the comparator offset deck does not see the
+models that signoff places ahead of the deck, so it cannot hold the window run. Putting the
+first stage, a mixer and an array into the ramp circuit itself adds about 400 MOS to every
+time point of the 3.2 us ramp at reltol 1e-5, about 9 CPU minutes a sample instead of under
+one. ``comparator_offset`` is therefore a command bench. It runs the window run and then
+the committed ``benches/comparator_offset.sp`` with the common mode as a parameter.
+
+Window average that voided a run
+--------------------------------
+
+The first ``cdac_settle`` with the mixer averaged the IF current with ``vecsum``, which ngspice
+45 does not have. It printed an error and an empty figure, and any ngspice error voids a
+run. The deck now uses ``mean`` over the integration window.
+
+Comparator offset at the fast corner
+------------------------------------
+
+With the ramp at the top plates' own common mode, the comparator offset over 10 samples was
+-2.25 to 1.85 mV at typical (0.88 to 0.96 V) and -2.45 to 1.75 mV at slow (0.76 to 0.83 V),
+but -3.75 to 4.65 mV at fast (1.02 to 1.08 V), 3.0 mV sigma, with samples 3, 4, 5 and 10
+outside the row's 3.5 mV (``signoff sim`` of ``comparator_offset``, schematic). The same
+samples read 0.45, -0.85, 0.65 and 1.85 mV at typical. The earlier ramp at 0.95 V hid
+this. We take the cause to be the one met in the first comparator, input-pair drains that
+leave saturation before the latch fires, now at a higher common mode and 85 C, but no run
+has yet separated the common mode from the process and temperature. The row is held at
+typical in CI, so the miss is listed as the open case ``comparator_offset_fast``.
+
+Chopped mixer term at the slow and fast corners
+-----------------------------------------------
+
+At slow_1p08V_0C the offset reached 3.5 to 8.5 LSB over samples 1 to 6, and at
+fast_1p32V_85C 2.5 to 6.5 LSB (``make offset-corners OFFSET_SAMPLES=6``, schematic), against
+1.5 to 2.5 LSB at typical. The figures below are those of the slow corner, and the fast
+corner looks alike (unchopped -28.9 to -76.7 LSB, chopped up to 5.7 LSB in the 250 kHz mode).
+The chopped mixer term was up to 1.5 LSB in the 500 kHz mode and up to 5.9 LSB in the
+250 kHz mode, and the unchopped term ran from -4.6 to -54.6 LSB, negative in every sample
+and in both paths, where at typical it had either sign and stayed within 10.6 LSB. In the
+window run of sample 1, with the LO static, the IF currents of the two sides differed by
+2 percent (3 percent in the 250 kHz mode), while its compressed half windows with the LO
+running differed by about 24 percent, so the imbalance comes with the running LO. Each compressed
+half window of sample 1 carried the same charge imbalance (about 50 fC) in both modes,
+although the 250 kHz half has twice the LO cycles, which points at the start of the
+compressed half window rather than at charge pumped every cycle. That has not been
+separated yet, and the case stays open as ``offset_corners``.

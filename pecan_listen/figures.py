@@ -66,3 +66,63 @@ def rejection_from_power(on_power, off_power):
     if on_power <= 0 or off_power <= 0:
         raise ValueError("powers must be positive")
     return 10 * math.log10(on_power / off_power)
+
+
+# OFFSET
+# The SAR's transfer centre lies between codes 127 and 128, so a converter with no offset
+# reads 127 or 128 and the figure is the distance of the returned code from 127.5.
+MID_SCALE = 127.5
+
+
+def _number(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{name} is not a number: {value!r}")
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is not finite: {value!r}")
+    return float(value)
+
+
+def offset_code(offset_lsb):
+    """Code returned with a summed analog offset in LSB; a positive offset lowers the code."""
+    offset_lsb = _number(offset_lsb, "offset")
+    return min(FULL_CODE, max(0, math.floor(MID_SCALE - offset_lsb)))
+
+
+def code_distance(code):
+    """Distance of a returned code from mid-scale, in LSB."""
+    return abs(code - MID_SCALE)
+
+
+def offset_distance(comparator_lsb, mixer_lsb):
+    """Code distance from mid-scale of one path, for either relative sign of the two terms.
+
+    The benches measure the comparator and the mixer apart, so neither the sign of each term
+    on the code nor their relative sign is known. The worst of both signs is taken, which is
+    the case where the two add up and lower the code.
+    """
+    total = abs(_number(comparator_lsb, "comparator term")) + abs(_number(mixer_lsb, "mixer term"))
+    return max(code_distance(offset_code(total)), code_distance(offset_code(-total)))
+
+
+def worst_offset_distance(comparator_lsb, mixer_lsb):
+    """Worst code distance of the I and Q paths; both paths must be given for both terms."""
+    worst = 0.0
+    for path in ("i", "q"):
+        if path not in comparator_lsb or path not in mixer_lsb:
+            raise ValueError(f"no {path} term in the offset inputs")
+        worst = max(worst, offset_distance(comparator_lsb[path], mixer_lsb[path]))
+    return worst
+
+
+def iq_ratio(reading, quiet):
+    """Smaller over larger of |I| and |Q| of a tone vector; zero for a dead path."""
+    for name in ("code_i", "code_q"):
+        for source in (reading, quiet):
+            code = source.get(name)
+            if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= FULL_CODE:
+                raise ValueError(f"{name} is not a code: {code!r}")
+    i, q = tone_vector(reading, quiet)
+    larger = max(abs(i), abs(q))
+    if larger == 0:
+        raise ValueError("the reading equals the no-input reading")
+    return min(abs(i), abs(q)) / larger

@@ -2,18 +2,17 @@ import os
 import sys
 from pathlib import Path
 
-from . import ngspice
+from . import figures, ngspice
 
 HANN = [0, 1, 2, 4, 6, 8, 11, 14, 17, 20, 23, 25, 27, 29, 30, 31,
         31, 30, 29, 27, 25, 23, 20, 17, 14, 11, 8, 6, 4, 2, 1, 0]
-UNIT_CAP = 12.5e-15
-SIDE_CAP = 2048 * UNIT_CAP
-DROP = 0.37           # common-mode IF drop over a window at typical
 SETTLE = 8e-9
 DWELL = 4e-9          # one window step, time-compressed
 RAMP_MV = 5.0
 RAMP_DECISIONS = 100
 CLOCK_PERIOD = 31.25e-9
+ALPHA = 1 / 8
+RESET_END = 20e-9     # start of the corner window run
 
 # MODES
 # name: (LO frequency, window length, INTH level as a fraction of vdd)
@@ -33,7 +32,8 @@ SEGMENTS = {
 }
 
 # The signed-off bench runs the 500 kHz mode. OFFSET_MODES=500k,250k adds the 250 kHz
-# mode with the LO at 1 GHz, which costs three times as much and is run by make offset-slow.
+# mode with the LO at 1 GHz, which costs three times as much and is run by make offset-slow
+# and make offset-corners.
 DEFAULT_MODES = ("500k",)
 
 
@@ -41,13 +41,91 @@ def includes(root, header, netlist):
     return [f".include {header}", f".include {netlist}"]
 
 
-def mixer_deck(root, header, netlist, mode, half, chop):
+def window_deck(root, header, netlist, mode):
+    """One mixer integrating onto its array for a whole window with the LO static."""
+    _, window, inth = MODES[mode]
+    start = RESET_END
+    stop = start + window
+    half = start + window / 2
+    lines = ["IF current, array capacitance and IF levels over one window"]
+    lines += includes(root, header, netlist)
+    lines += [
+        ".option reltol=1e-4",
+        "",
+        "* SUPPLIES AND BIAS",
+        "VDDA vdda 0 {vdd}",
+        "VBENCH vbench 0 {vdd}",
+        "IBIAS vbench ibias 10u",
+        "XBIAS ibias vbp vg nbias isat vdda 0 bias",
+        "",
+        "* NO RF, WINDOW CODE 0",
+        "RRF rf 0 50",
+        "VCODE code 0 0",
+        "",
+        "* CONTROLS",
+        "VLOP lop 0 {vdd}",
+        "VLON lon 0 0",
+        "VCHOP chop 0 0",
+        f"VINTH inth 0 {{{inth}*vdd}}",
+        f"VINT int 0 pwl(0 0 {start:.6g} 0 {start + 100e-12:.6g} {{vdd}})",
+        f"VRSN rs_n 0 pwl(0 0 {start - 1e-9:.6g} 0 {start - 0.9e-9:.6g} {{vdd}})",
+        "VENN en_n 0 0",
+        "VBIF bif 0 {vdd}",
+        "VD d0 0 0",
+        "",
+        "* FIRST STAGE, ONE MIXER AND ITS ARRAY",
+        "XRF rf rfg rfr vg 0 wdac_rf",
+        f"XWDAC rfg rfr vg {' '.join(['code'] * 31)} vbp fp fn vcas vdda 0 wdac",
+        "XMIX fp fn vcas lop lon chop int inth mp mn vdda 0 mixer",
+        "VSP ifp mp 0",
+        "VSN ifn mn 0",
+        "XCDAC ifp ifn topp topn bif en_n rs_n d0 d0 d0 d0 d0 d0 d0 d0 vdda 0 cdac",
+        "",
+        ".control",
+        "save v(ifp) v(ifn) i(vsp) i(vsn)",
+        f"tran 1n {stop:.6g} 0 10n",
+        f"meas tran current_p avg i(vsp) from={start:.6g} to={stop:.6g}",
+        f"meas tran current_n avg i(vsn) from={start:.6g} to={stop:.6g}",
+        f"meas tran end_p find v(ifp) at={stop:.6g}",
+        f"meas tran end_n find v(ifn) at={stop:.6g}",
+        f"meas tran first_p avg v(ifp) from={start:.6g} to={half:.6g}",
+        f"meas tran first_n avg v(ifn) from={start:.6g} to={half:.6g}",
+        f"meas tran second_p avg v(ifp) from={half:.6g} to={stop:.6g}",
+        f"meas tran second_n avg v(ifn) from={half:.6g} to={stop:.6g}",
+    ]
+    for name in WINDOW_RESULTS:
+        lines.append(f'echo "result {name} = $&{name}"')
+    lines += ["rusage all", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+WINDOW_RESULTS = ("current_p", "current_n", "end_p", "end_n", "first_p", "first_n", "second_p", "second_n")
+
+
+def window_conditions(raw, vdd, window):
+    """IF current, side capacitance, drop and the mean IF level of each half, from a window run."""
+    current = (raw["current_p"] + raw["current_n"]) / 2
+    drop = vdd - (raw["end_p"] + raw["end_n"]) / 2
+    if current <= 0 or drop <= 0:
+        raise ngspice.SimulationError(f"no integration in the window run: {current:.3g} A, {drop:.3g} V")
+    return {
+        "current": current,
+        "drop": drop,
+        "side_cap": current * window / drop,
+        "levels": ((raw["first_p"] + raw["first_n"]) / 2, (raw["second_p"] + raw["second_n"]) / 2),
+    }
+
+
+def top_plate_common(drop, vdd):
+    """Top-plate common mode during conversion."""
+    return drop + vdd * (ALPHA / 2 + 7 / 16)
+
+
+def mixer_deck(root, header, netlist, mode, half, chop, if_level):
     frequency, _, inth = MODES[mode]
     period = 1 / frequency
     edge = 80e-12
     codes = HANN[16 * half:16 * half + 16]
-    # IF held at the mean level of that half of the real window
-    if_level = f"{{vdd-{DROP * (0.25 + 0.5 * half):.4f}}}"
     lines = ["mixer imbalance over a time-compressed half window"]
     lines += includes(root, header, netlist)
     lines += [
@@ -96,16 +174,17 @@ def mixer_deck(root, header, netlist, mode, half, chop):
     lines += [
         "",
         "* WINDOW DAC, MIXERS AND THEIR ARRAYS",
-        f"XWDAC rf {window} vbp vg fp fn vdda 0 wdac",
-        "XMIXI fp fn loip loin chop int inth mip min vdda 0 mixer",
-        "XMIXQ fp fn loqp loqn chop int inth mqp mqn vdda 0 mixer",
+        "XRF rf rfg rfr vg 0 wdac_rf",
+        f"XWDAC rfg rfr vg {window} vbp fp fn vcas vdda 0 wdac",
+        "XMIXI fp fn vcas loip loin chop int inth mip min vdda 0 mixer",
+        "XMIXQ fp fn vcas loqp loqn chop int inth mqp mqn vdda 0 mixer",
         "VSIP mip ifip 0",
         "VSIN min ifin 0",
         "VSQP mqp ifqp 0",
         "VSQN mqn ifqn 0",
         "XCDACI ifip ifin topip topin bif en_n rs_n d0 d0 d0 d0 d0 d0 d0 d0 vdda 0 cdac",
         "XCDACQ ifqp ifqn topqp topqn bif en_n rs_n d0 d0 d0 d0 d0 d0 d0 d0 vdda 0 cdac",
-        f".ic v(ifip)={if_level} v(ifin)={if_level} v(ifqp)={if_level} v(ifqn)={if_level}",
+        f".ic v(ifip)={if_level:.4f} v(ifin)={if_level:.4f} v(ifqp)={if_level:.4f} v(ifqn)={if_level:.4f}",
         "",
         ".control",
         "save i(vsip) i(vsin) i(vsqp) i(vsqn)",
@@ -121,10 +200,9 @@ def mixer_deck(root, header, netlist, mode, half, chop):
     return "\n".join(lines)
 
 
-def comparator_deck(root, header, netlist, vdd):
+def comparator_deck(root, header, netlist, vdd, common):
     span = RAMP_MV * 1e-3
     ramp_end = CLOCK_PERIOD + RAMP_DECISIONS * CLOCK_PERIOD
-    common = 0.95
     lines = ["comparator offset by a slow ramp"]
     lines += includes(root, header, netlist)
     lines += [
@@ -137,8 +215,8 @@ def comparator_deck(root, header, netlist, vdd):
         "RCLKQ clks clkq 100",
         "",
         "* RAMP ON THE TOP PLATES",
-        f"VINP srcp 0 pwl(0 {common - span / 2} {CLOCK_PERIOD:.6g} {common - span / 2} {ramp_end:.6g} {common + span / 2})",
-        f"VINN srcn 0 pwl(0 {common + span / 2} {CLOCK_PERIOD:.6g} {common + span / 2} {ramp_end:.6g} {common - span / 2})",
+        f"VINP srcp 0 pwl(0 {common - span / 2:.6f} {CLOCK_PERIOD:.6g} {common - span / 2:.6f} {ramp_end:.6g} {common + span / 2:.6f})",
+        f"VINN srcn 0 pwl(0 {common + span / 2:.6f} {CLOCK_PERIOD:.6g} {common + span / 2:.6f} {ramp_end:.6g} {common - span / 2:.6f})",
         "",
         "* BOTH COMPARATORS, EACH ON ITS OWN TOP PLATES AND DRIVING A GATE",
         "* The paths never share top plates in the core, and kickback through shared",
@@ -173,39 +251,42 @@ def comparator_deck(root, header, netlist, vdd):
             f"let vos_{path} = -{RAMP_MV} + {2 * RAMP_MV} * (decision * period - period) / {RAMP_DECISIONS * CLOCK_PERIOD:.6g}",
             f'echo "result vos_{path} = $&vos_{path}"',
         ]
-    lines += [".endc", ".end", ""]
+    lines += ["rusage all", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def mixer_lsb(charges, window, vdd):
+def mixer_lsb(charges, window, vdd, side_cap):
     """Differential IF voltage of one path, in LSB, from the charge of a compressed half window."""
     scale = (window / 2) / (16 * DWELL)
     lsb = vdd / 1024
     return {
-        "i": (charges["charge_ip"] - charges["charge_in"]) * scale / SIDE_CAP / lsb,
-        "q": (charges["charge_qp"] - charges["charge_qn"]) * scale / SIDE_CAP / lsb,
+        "i": (charges["charge_ip"] - charges["charge_in"]) * scale / side_cap / lsb,
+        "q": (charges["charge_qp"] - charges["charge_qn"]) * scale / side_cap / lsb,
     }
 
 
-def combine(comparator_mv, halves, vdd, modes=DEFAULT_MODES):
-    """Worst path and mode of |comparator| + |mixer|, in LSB, with the unchopped diagnostic."""
+def combine(comparator_mv, halves, vdd, side_caps, modes=DEFAULT_MODES):
+    """Worst code distance from mid-scale over paths and modes, with the terms and the unchopped diagnostic."""
     lsb_mv = vdd / 1024 * 1e3
+    comparator = {path: comparator_mv[path] / lsb_mv for path in ("i", "q")}
     result = {}
     worst = 0.0
+    analog = 0.0
     for mode in modes:
         window = MODES[mode][1]
-        first = mixer_lsb(halves[f"{mode}_first"], window, vdd)
-        second = mixer_lsb(halves[f"{mode}_second"], window, vdd)
+        first = mixer_lsb(halves[f"{mode}_first"], window, vdd, side_caps[mode])
+        second = mixer_lsb(halves[f"{mode}_second"], window, vdd, side_caps[mode])
+        mixer = {path: first[path] + second[path] for path in ("i", "q")}
         for path in ("i", "q"):
-            mixer = first[path] + second[path]
-            result[f"mixer_{path}_{mode}_lsb"] = mixer
-            total = abs(comparator_mv[path]) / lsb_mv + abs(mixer)
-            worst = max(worst, total)
-    unchopped_second = mixer_lsb(halves["500k_second_unchopped"], MODES["500k"][1], vdd)
-    first = mixer_lsb(halves["500k_first"], MODES["500k"][1], vdd)
+            result[f"mixer_{path}_{mode}_lsb"] = mixer[path]
+            analog = max(analog, abs(comparator[path]) + abs(mixer[path]))
+        worst = max(worst, figures.worst_offset_distance(comparator, mixer))
+    unchopped_second = mixer_lsb(halves["500k_second_unchopped"], MODES["500k"][1], vdd, side_caps["500k"])
+    first = mixer_lsb(halves["500k_first"], MODES["500k"][1], vdd, side_caps["500k"])
     for path in ("i", "q"):
         result[f"mixer_{path}_unchopped_lsb"] = first[path] + unchopped_second[path]
-        result[f"comparator_{path}_lsb"] = comparator_mv[path] / lsb_mv
+        result[f"comparator_{path}_lsb"] = comparator[path]
+    result["offset_analog_lsb"] = analog
     result["offset_lsb"] = worst
     return result
 
@@ -228,23 +309,44 @@ def main():
     header, netlist, work = (environment[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     vdd = float(environment["SIGNOFF_VDD"])
     try:
+        modes = selected_modes()
+
+        # CORNER CONDITIONS
+        conditions = {}
+        for mode in modes:
+            folder = Path(work) / f"window_{mode}"
+            process, log = ngspice.start(window_deck(root, header, netlist, mode), folder)
+            raw = ngspice.finish(process, log, folder, WINDOW_RESULTS)
+            conditions[mode] = window_conditions(raw, vdd, MODES[mode][1])
+        common = top_plate_common(conditions["500k"]["drop"], vdd)
+
+        # COMPARATORS
         folder = Path(work) / "comparator"
-        process, log = ngspice.start(comparator_deck(root, header, netlist, vdd), folder)
+        process, log = ngspice.start(comparator_deck(root, header, netlist, vdd, common), folder)
         raw = ngspice.finish(process, log, folder, ["vos_i", "vos_q"])
         comparator_mv = {"i": raw["vos_i"], "q": raw["vos_q"]}
-        modes = selected_modes()
+
+        # MIXER HALF WINDOWS
         halves = {}
         for name, (mode, half, chop) in SEGMENTS.items():
             if mode not in modes:
                 continue
+            level = conditions[mode]["levels"][half]
             folder = Path(work) / name
-            process, log = ngspice.start(mixer_deck(root, header, netlist, mode, half, chop), folder)
+            process, log = ngspice.start(mixer_deck(root, header, netlist, mode, half, chop, level), folder)
             halves[name] = ngspice.finish(process, log, folder,
                                           ["charge_ip", "charge_in", "charge_qp", "charge_qn"])
-    except ngspice.SimulationError as error:
+        side_caps = {mode: conditions[mode]["side_cap"] for mode in modes}
+        result = combine(comparator_mv, halves, vdd, side_caps, modes)
+    except (ngspice.SimulationError, ValueError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
-    for name, value in combine(comparator_mv, halves, vdd, modes).items():
+    for mode in modes:
+        print(f"if_current_ua_{mode} = {conditions[mode]['current'] * 1e6:.3f}")
+        print(f"if_drop_v_{mode} = {conditions[mode]['drop']:.4f}")
+        print(f"side_cap_pf_{mode} = {conditions[mode]['side_cap'] * 1e12:.3f}")
+    print(f"ramp_common_v = {common:.4f}")
+    for name, value in result.items():
         print(f"{name} = {value:.3f}")
     return 0
 

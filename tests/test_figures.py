@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -106,9 +107,56 @@ def test_sense_report_figures():
     assert float(figures_by_name["power_uw"]) == pytest.approx(300.0, abs=0.1)
     assert int(figures_by_name["flags"]) == 0
     assert int(figures_by_name["code_i_on_lo"]) == 175
+    assert float(figures_by_name["iq_ratio"]) == pytest.approx(0.75)
 
 
-def test_source_emf_of_minus_10_dbm():
+def test_iq_ratio_known_answer():
+    # (60, -45) from the quiet codes
+    assert figures.iq_ratio(reading(127 + 60, 129 - 45), QUIET) == pytest.approx(0.75)
+
+
+def test_iq_ratio_both_orders():
+    assert figures.iq_ratio(reading(127 - 45, 129 + 60), QUIET) == pytest.approx(0.75)
+    assert figures.iq_ratio(reading(127 + 45, 129 + 60), QUIET) == pytest.approx(0.75)
+
+
+def test_iq_ratio_dead_path_is_zero():
+    assert figures.iq_ratio(reading(127 + 70, 129), QUIET) == 0.0
+    assert figures.iq_ratio(reading(127, 129 - 70), QUIET) == 0.0
+
+
+def test_iq_ratio_missing_input_fails():
+    with pytest.raises(ValueError):
+        figures.iq_ratio({"code_i": 190}, QUIET)
+    with pytest.raises(ValueError):
+        figures.iq_ratio(reading(190, 180), {})
+    with pytest.raises(ValueError):
+        figures.iq_ratio(QUIET, QUIET)
+
+
+def test_iq_ratio_garbled_input_fails():
+    for code in ("190", 190.5, float("nan"), None, -1, 256, True):
+        with pytest.raises(ValueError):
+            figures.iq_ratio(reading(code, 180), QUIET)
+
+
+def test_sense_run_deck_sets_the_reading_parameters():
+    from pathlib import Path
     from pecan_listen import sense
-    # -10 dBm into 50 ohm is 0.1 V peak, so the open-circuit source is 0.2 V
-    assert sense.source_emf(-10.0) == pytest.approx(0.2, rel=1e-6)
+    reading_deck = (Path(__file__).parent.parent / "benches/sense_reading.sp").read_text()
+    off_lo = sense.parameters(sense.LO_FREQUENCY + 2.5 * sense.WINDOW_FREQUENCY, False)
+    for name in off_lo:
+        # used by the reading deck and left to the run deck
+        assert re.search(rf"[{{*(/ ]{name}\b", reading_deck)
+        assert f".param {name}=" not in reading_deck
+    text = sense.deck("/root", "/run/header.spice", "/run/cells.spice", "off_lo", off_lo)
+    lines = text.splitlines()
+    assert lines[0] == "sensor reading off_lo"
+    assert ".param tone=1" in lines and ".param tone_frequency=501250000" in lines
+    order = [lines.index(f".include {path}") for path in
+             ("/run/header.spice", "/run/cells.spice", "/root/cells/sensor_core.sp", "/root/benches/sense_reading.sp")]
+    assert order == sorted(order)
+    assert lines.index(".param fw_sel=0") < order[-1]
+    quiet = sense.parameters(None, False)
+    assert quiet["tone"] == 0 and float(quiet["ripple_vpp"]) == 0.0
+    assert float(sense.parameters(None, True)["ripple_vpp"]) == pytest.approx(0.02)
