@@ -34,7 +34,8 @@ the circuit or the sequence and a bench or test that covers it. Rows marked open
      - serious
      - The four readings of a corner run side by side as one-thread ngspice processes, the
        bench minutes come from a measured reading, and planted faults aim at block rows.
-       Measured cost is higher than planned (see the README), which is open.
+       Measured cost was higher than planned; the reading has since been made cheaper
+       (see the review of the first landing below).
      - CPU minutes of one reading and CI wall time, recorded with each landing.
    * - Rejection is read from code differences, so rounding alone moves it by several dB
        near the limit.
@@ -99,8 +100,8 @@ not faults of the plan's budgets but of its sequence or its assumptions.
    * - SAT passes a two-flop synchroniser, so integration stops 2 to 3 clocks after the
        threshold, 12 to 18 mV of extra common-mode drop at typical.
      - minor
-     - None in the controller. At the fast corner the common-mode drop itself reaches the
-       threshold and every reading sets OVF, which is open (``function_flags``).
+     - None in the controller. With the cascoded k mirror the common-mode drop stays at
+       0.37 V or less at every corner, against a threshold of 0.545 V at least.
      - ``satdet_threshold`` and ``sense`` at every corner.
    * - A SAT that rises in the last two integration clocks reaches the controller after
        integration has ended and does not set OVF.
@@ -189,11 +190,12 @@ Its findings, most serious first, with the fix and what covers each.
        rectangular window (1.83 slice equivalents at 0.5 GHz in an AC run at typical).
      - moderate
      - An off PMOS from RFG to FN and its mirror from RFR to FP make the term common mode,
-       sized on the extracted wdac, which reads 0.012, 0.007 and 0.090 slice equivalents at
-       typical, slow and fast. The layout runs RFG and FP on different metals with a
+       sized on the extracted wdac, which reads 0.004, 0.033 and 0.133 slice equivalents at
+       typical, slow and fast (clean-clone run of commit 3aa95e6). The layout runs RFG and FP on different metals with a
        grounded shield between them.
-     - ``wdac_feedthrough`` of ``signoff/wdac.toml`` on the extracted wdac at every corner,
-       and ``rejection`` of ``sense`` on the extracted core.
+     - ``wdac_feedthrough`` of ``signoff/wdac.toml`` on the extracted wdac at every corner.
+       Rejection on the extracted core read 31.3, 31.8 and 29.3 dB at typical, slow and fast
+       in the same run, but that core is not yet signed off (``extracted_core``).
    * - CI time. Extracted blocks, the model's block runs and planted faults would take the
        whole run past 120 minutes.
      - serious
@@ -201,4 +203,5 @@ Its findings, most serious first, with the fix and what covers each.
        ripple, tmax 100 ps, chgtol 1e-13), 22 CPU minutes on the schematic. The folded wdac
        extracts to 410 MOS rather than 499.
      - The CPU minutes of every bench and the wall time of the whole run, recorded with
-       each landing.
+       each landing. The clean-clone run of commit 3aa95e6, with the extracted blocks in every
+       reading, took 75 minutes on 8 cores, 335 CPU minutes of them in the 12 readings.

@@ -196,7 +196,8 @@ block's code-0 feedthrough read 0.78 slice equivalents at 0.5 GHz and 1.40 at 1 
 (``wdac_feedthrough``, extracted), because the model gives separate fingers about 25
 percent more gate coupling than the same device written with ng, and the drawn wiring adds
 about 3 fF from RFG to FN. Their width is now set from the extracted feedthrough (15 um),
-which reads 0.012, 0.007 and 0.090 at typical, slow and fast. The schematic alone is now
+which reads 0.004, 0.033 and 0.133 at typical, slow and fast (clean-clone run of commit
+3aa95e6). The schematic alone is now
 under-neutralised (0.35 slice equivalents at 0.5 GHz and 0.69 at 1 GHz in the AC run at
 typical), so only the extracted wdac shows the designed feedthrough.
 
@@ -247,3 +248,30 @@ half window of sample 1 carried the same charge imbalance (about 50 fC) in both 
 although the 250 kHz half has twice the LO cycles, which points at the start of the
 compressed half window rather than at charge pumped every cycle. That has not been
 separated yet, and the case stays open as ``offset_corners``.
+
+Extracted mixer lags at the quad sources
+----------------------------------------
+
+With the extracted wdac and mixers in every reading (clean-clone CI run of commit 3aa95e6),
+the on-LO tone read 36.7, 38.8 and 29.2 LSB at typical, slow and fast against 61.6 LSB on
+the schematic at typical, and the on-LO vector turned by about 36 degrees, so I and Q were
+no longer near equal (iq_ratio 0.19 at typical). The per-code gain spread of ``wdac_gain``
+rose to 1.1 to 2.6 dB at 0.5 GHz. An AC run of wdac and one mixer with the LO held in one
+phase gave the same FP-FN voltage with either mixer netlist, but an IF current 2.1 dB
+lower and 40 degrees late at 0.5 GHz (5.5 dB and 58 degrees at 1 GHz) with the extracted
+mixer. Its quad sources SP and SN carry 12.5 and 14.2 fF of wiring. A quad source is a
+node of about 9 kohm at 4 uA, and in weak inversion its gm does not grow with the quad
+width, so the wiring alone puts a pole near the LO frequency. The quads must sit at the
+cascode drains with only a few fF on SP and SN.
+
+The mixer is now redrawn with each quad pair beside its cascodes, and SP and SN carry
+2.5 and 2.8 fF (DP and DN 6 and 8 fF). In the same AC run the IF current is within 0.1 dB
+and 9 degrees of the schematic at 0.5 GHz, and a new row of ``signoff/mixer.toml``,
+``mixer_lag``, holds the lag of the IF current behind FP-FN at 0.5 GHz to 60 degrees (41,
+56 and 40 degrees at typical, slow and fast, against 71 to 90 for the first drawing). The
+longer LO lines of this arrangement slowed the quad gate edge at slow to 92 ps (100 ps
+row, one ``lo_buffer`` run by hand). No whole-core reading has run on the redrawn mixer
+yet, so the whole-core configuration simulates the wdac and mixer schematics, with their
+main wire loads estimated in ``cells/sensor_core.sp``, and the extracted figures stay
+listed as ``extracted_core``.
+

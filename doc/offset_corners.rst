@@ -17,7 +17,9 @@ Run
 ---
 
 ``make offset-corners OFFSET_SAMPLES=6``, schematic, on the cells with the cascoded k mirror
-(working tree after commit b8475da). Terms are in LSB of each corner's VDDA/1024.
+(working tree after commit b8475da), before the bias cascode and before the drawn wdac and
+mixer were hooked into the benches. It has not been rerun since. Terms are in LSB of each
+corner's VDDA/1024.
 
 .. list-table::
    :header-rows: 1

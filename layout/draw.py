@@ -419,13 +419,19 @@ def wdac():
 
 # MIXER
 # The LO chains A and B run as mirror images on the top and bottom channels, and LOA and LOB
-# are the first track of their channel with equal length, so both LO phases see one load.
-# The mirror outputs sit P N N P so that the IFP and IFN halves share one centroid.
+# take one Metal4 track index with equal length, so both LO phases see one load.
+# The quad and cascode sources carry a few uA and are nodes of 9 to 17 kohm, where a few fF of
+# wire put a pole near the LO. Each side's mirrors, cascodes and quad pair therefore form one
+# group, the IFP group left of the output crossover and the IFN group on its right. A mirror
+# drain meets its cascode in Metal2, and SP, SN, DP and DN take the innermost Metal4 tracks
+# with a clear track either side.
 MTOP = {"LOP", "LON", "LA", "LAB", "NB", "LOA", "DP", "DN", "IFP", "IFN",
         "GAP", "GAN", "GBP", "GBN", "MAP", "MBP", "MAN", "MBN"}
 MBOT = {"FP", "FN", "VCAS", "INT", "INTH", "CHOP", "INTB", "INTD", "INTHB", "INTHD", "CHB", "CHD",
         "LB", "LBB", "NA", "LOB", "SP", "SN"}
 RAILS = ("VDDA", "VSSA")
+JUMPED = ("MAP", "MAN", "MBP", "MBN")
+QUIET = ["SP", "SN", "DP", "DN"]  # in order of track choice
 N, P = "nmos", "pmos"
 # name, kind, w, l, drain, gate, source
 MIXER = [
@@ -452,24 +458,24 @@ MIXER = [
     ("XMB2N", N, .5, .13, "LOA", "LAB", "VSSA"), ("XMB4N", N, .5, .13, "LOB", "LBB", "VSSA"),
     ("XMB2P", P, .9, .13, "LOA", "LAB", "VDDA"), ("XMB4P", P, .9, .13, "LOB", "LBB", "VDDA"),
     ["ntap"],
-    ("XMQ1", N, 2, .13, "DP", "LOA", "SP"), ("XMQ2", N, 2, .13, "DN", "LOB", "SP"),
-    ("XMQ3", N, 2, .13, "DN", "LOA", "SN"), ("XMQ4", N, 2, .13, "DP", "LOB", "SN"),
     ["ptap"],
+    ("XMMAP", N, 1, .5, "MAP", "GAP", "VSSA"), ("XMKAP", N, 1, .3, "SP", "VCAS", "MAP"),
+    ("XMMBP", N, 1, .5, "MBP", "GBP", "VSSA"), ("XMKBP", N, 1, .3, "SP", "VCAS", "MBP"),
+    ("XMQ1", N, 2, .13, "DP", "LOA", "SP"), ("XMQ2", N, 2, .13, "DN", "LOB", "SP"),
     ("XMOA1", N, 1, .13, "DP", "CHB", "IFP"), ("XMOA3", N, 1, .13, "DN", "CHB", "IFN"),
     ("XMOB1", N, 1, .13, "DP", "CHD", "IFN"), ("XMOB3", N, 1, .13, "DN", "CHD", "IFP"),
     ("XMOA2", P, 2, .13, "DP", "CHD", "IFP"), ("XMOA4", P, 2, .13, "DN", "CHD", "IFN"),
     ("XMOB2", P, 2, .13, "DP", "CHB", "IFN"), ("XMOB4", P, 2, .13, "DN", "CHB", "IFP"),
     ["ntap"],
     ["ptap"],
+    ("XMQ3", N, 2, .13, "DN", "LOA", "SN"), ("XMQ4", N, 2, .13, "DP", "LOB", "SN"),
+    ("XMMBN", N, 1, .5, "MBN", "GBN", "VSSA"), ("XMKBN", N, 1, .3, "SN", "VCAS", "MBN"),
+    ("XMMAN", N, 1, .5, "MAN", "GAN", "VSSA"), ("XMKAN", N, 1, .3, "SN", "VCAS", "MAN"),
+    ["ptap"],
     ("XMGAP", N, 1, .13, "FP", "INTD", "GAP"), ("XMGAN", N, 1, .13, "FN", "INTD", "GAN"),
     ("XMGBP", N, 1, .13, "FP", "INTHD", "GBP"), ("XMGBN", N, 1, .13, "FN", "INTHD", "GBN"),
     ("XMDAP", N, .3, .13, "GAP", "INTB", "VSSA"), ("XMDAN", N, .3, .13, "GAN", "INTB", "VSSA"),
     ("XMDBP", N, .3, .13, "GBP", "INTHB", "VSSA"), ("XMDBN", N, .3, .13, "GBN", "INTHB", "VSSA"),
-    ["ptap"],
-    ("XMMAP", N, 1, .5, "MAP", "GAP", "VSSA"), ("XMMAN", N, 1, .5, "MAN", "GAN", "VSSA"),
-    ("XMMBN", N, 1, .5, "MBN", "GBN", "VSSA"), ("XMMBP", N, 1, .5, "MBP", "GBP", "VSSA"),
-    ("XMKAP", N, 1, .3, "SP", "VCAS", "MAP"), ("XMKAN", N, 1, .3, "SN", "VCAS", "MAN"),
-    ("XMKBN", N, 1, .3, "SN", "VCAS", "MBN"), ("XMKBP", N, 1, .3, "SP", "VCAS", "MBP"),
     ["ptap"],
 ]
 
@@ -515,6 +521,14 @@ def mixer():
     for x1, x2 in wells:
         box(top, "NWell", x1, -0.6, x2, 2.6)
     xend = x
+
+    # mirror drains to cascode sources
+    for net in JUMPED:
+        (x1, y1), (x2, y2) = sorted((tx, ty) for n, tx, ty, d in terms if n == net)
+        box(top, "M2", x1 - 0.1, y1, x1 + 0.1, y2 + 0.1)
+        box(top, "M2", x1 - 0.1, y2 - 0.1, x2 + 0.1, y2 + 0.1)
+    terms = [t for t in terms if t[0] not in JUMPED]
+
     # track assignment
     spans = {}
     for net, tx, ty, d in terms:
@@ -527,25 +541,56 @@ def mixer():
         spans[net] = (min(lo, tx), max(hi, tx))
     rows = {"top": [], "bottom": []}
     index = {}
-    for net in ["LOA", "LOB"] + sorted((n for n in spans if n not in ("LOA", "LOB")), key=lambda n: spans[n][0]):
+
+    def free(sd, i, lo, hi, clear_ok=False):
+        used = rows[sd]
+        return i < 0 or i >= len(used) or all(
+            b < lo - 0.9 or a > hi + 0.9 or (clear_ok and kind == "clear") for a, b, kind in used[i])
+
+    def take(sd, i, lo, hi, kind="net"):
+        while len(rows[sd]) <= i:
+            rows[sd].append([])
+        rows[sd][i].append((lo, hi, kind))
+
+    # A quiet net's neighbour tracks are kept clear of other nets, and two quiet nets may share one.
+    def quiet_fits(sd, i, lo, hi):
+        return free(sd, i, lo, hi) and free(sd, i - 1, lo, hi, True) and free(sd, i + 1, lo, hi, True)
+
+    def place(net, i, quiet):
         lo, hi = spans[net]
-        used = rows[side(net)]
-        i = next((i for i, end in enumerate(used) if end < lo - 0.9 and net not in ("LOA", "LOB")), None)
-        if i is None:
-            used.append(hi)
-            i = len(used) - 1
-        used[i] = hi
+        sd = side(net)
+        while not (quiet_fits(sd, i, lo, hi) if quiet else free(sd, i, lo, hi)):
+            i += 1
+        take(sd, i, lo, hi)
+        if quiet:
+            for j in (i - 1, i + 1):
+                if j >= 0:
+                    take(sd, j, lo, hi, "clear")
         index[net] = i
+
+    # quiet nets, then LO lines, then the rest
+    for net in QUIET:
+        place(net, 0, True)
+    i = 0
+    while not all(quiet_fits(side(net), i, *spans[net]) for net in ("LOA", "LOB")):
+        i += 1
+    for net in ("LOA", "LOB"):
+        place(net, i, True)
+    for net in sorted((n for n in spans if n not in index), key=lambda n: spans[n][0]):
+        place(net, 0, False)
+
     y0 = {"top": 3.3, "bottom": -1.4}
     step = {"top": 0.6, "bottom": -0.6}
-    tracks = {net: {side(net): (y0[side(net)] + step[side(net)] * i, "M3")} for net, i in index.items()}
+    tracks = {net: {side(net): (y0[side(net)] + step[side(net)] * i, "M4" if net in QUIET + ["LOA", "LOB"] else "M3")}
+              for net, i in index.items()}
     for sd in ("top", "bottom"):
         yr = y0[sd] + step[sd] * (len(rows[sd]) + 0.5)
         for j, rail in enumerate(RAILS if sd == "top" else RAILS[::-1]):
             tracks.setdefault(rail, {})[sd] = (yr + step[sd] * 2.0 * j, "M3")
-    wire(top, [(n, tx, ty, d) for n, tx, ty, d in terms], tracks, both=RAILS)
+    wire(top, terms, tracks, both=RAILS)
     for net, (lo, hi) in spans.items():
-        track(top, "M3", tracks[net][side(net)][0], lo - 0.3, hi + 0.3)
+        y, layer = tracks[net][side(net)]
+        track(top, layer, y, lo - 0.3, hi + 0.3)
     for rail in RAILS:
         for sd, (y, _) in tracks[rail].items():
             track(top, "M3", y, -0.5, xend, 0.8)

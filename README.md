@@ -15,92 +15,141 @@ Radio Applications", IEEE TCAS-I, 2018, Sections II and IV).
              └─ cap_cmim ── wdac ── FP/FN ─┬─ mixer I ── IFIP/IFIN ── cdac I ── comparator I ──┐
     IBIAS ── bias ──┘  31 slices   folding  └─ mixer Q ── IFQP/IFQN ── cdac Q ── comparator Q ──┤
                        + dummy pair diodes    LO I, LO Q, CHOP  │                             │
-                       (Hann in gm)                          satdet ── SAT ─────────── controller (SystemVerilog)
+                       (Hann in gm)  VCAS                    satdet ── SAT ─────────── controller (SystemVerilog)
                                                                                   CODE_I, CODE_Q, VALID, OVF
 ```
+
+| Command | What it does |
+|---|---|
+| `make test` | Builds the controller and the layouts, runs the pytest tests of the measurement code, then `signoff run` on every configuration in `signoff/`. This is what CI runs. |
+| `make sense` | One reading set of the whole core (no input, on-LO tone, off-LO tone, supply ripple) at the typical corner, with the I and Q codes of each reading and the figures. |
 
 A slice that is off steers its 5 uA into one shared dummy pair, so the folding diodes,
 mirrors and quads carry the same current at every window code and only the number of
 signal pairs follows the Hann table. The window therefore holds in gm with no gain or
-phase that moves with the code.
+phase that moves with the code. Each mixer copies the folding current with k = 1/20
+through cascoded mirrors whose gate VCAS comes from a replica in wdac, so the mirror output
+drains sit at FP and the common-mode drop of the IF nodes does not follow VDDA. An off
+PMOS from each gate bus to the opposite folding node makes the gate-to-drain feedthrough of
+the input pairs common mode.
 
 ## Results
 
-All figures are from schematic simulation (hand-written SPICE with estimated wire loads),
-none from an extracted layout or a model yet. The whole-core figures come from the `sense`
-bench, run with `signoff sim` once per corner on commit 0741bd8 (the circuits as now
-committed; the reading stop time was shortened afterwards from 2.7 to 2.62 us, after VALID
-was seen at 2.573 us). All four readings of a corner set OVF at the fast corner, so
-function_flags is open there. Rows still open are in `signoff/pending`.
+Two sets of runs stand behind the figures below. The schematic columns come from
+`signoff sim` on the committed cells, with the wdac and mixer as schematics, as the
+whole-core configuration now runs them: `sense` at slow and fast, `wdac_gain` at every
+corner, and `sense` at typical on the same cells before the estimated FP, FN, RFG and RFR
+loads were added to `cells/sensor_core.sp` (not yet rerun with them). The extracted columns
+come from the clean-clone run of `.ci/run` on commit 3aa95e6, in which every reading and
+block bench simulated the first drawings of wdac and mixer. That run showed the drawn mixer
+losing 4.5 dB and turning the on-LO vector by about 36 degrees at its quad sources
+(`doc/failures.rst`), so the whole-core configuration simulates the schematics again and
+the extracted figures stay listed as `extracted_core` in `signoff/pending`. No figure here
+comes from the model, which is not built yet.
 
-| Row | Limit | typ 1.2 V 27 C | slow 1.08 V 0 C | fast 1.32 V 85 C | Source |
-|---|---|---|---|---|---|
-| function_typical and function, tone_lsb | 40 to 120 typ, 32 to 127 all | 74.2 | 67.3 | 66.8 | schematic, sense |
-| function_flags, flags | at most 0 | 0 | 0 | 4 | schematic, sense |
-| rejection, reject_db | at least 26 dB | 30.4 | 29.6 | 30.5 | schematic, sense |
-| reject_analog_db (diagnostic) |  | 31.6 | 31.1 | 31.8 | schematic, sense |
-| supply_ripple, ripple_lsb | at most 2 LSB | 0 | 0 | 0 | schematic, sense |
-| power, power_uw | at most 400 uW at typical | 327 | | | schematic, sense |
-| I/Q codes | | quiet 127/127, on_lo 201/132, off_lo 128/125, ripple 127/127 | quiet 127/127, on_lo 194/133, off_lo 128/125, ripple 127/127 | quiet 127/127, on_lo 193/137, off_lo 127/125, ripple 127/127 | schematic, sense |
-| offset_lsb, worst of the samples run | at most 4 LSB | 2.5 (10 samples) | 8.5 (samples 1 to 6) | 6.5 (samples 1 to 6) | schematic, offset, see below |
-| rejection on the model, dynamic range, agreement | | open | open | open | model not built |
+| Row | Limit | Schematic typ | Schematic slow | Schematic fast | Extracted typ | Extracted slow | Extracted fast |
+|---|---|---|---|---|---|---|---|
+| I/Q codes |  | 127/127, 169/82, 127/125, 127/127 | 127/127, 168/77, 127/125, 127/127 | 127/127, 169/96, 127/126, 127/127 | 129/129, 165/122, 130/129, 129/129 | 128/128, 166/120, 128/127, 128/128 | 131/131, 160/134, 132/131, 131/131 |
+| function_typical, function: tone_lsb | 40 to 120 at typ, 32 to 127 | 61.555 | 64.661 | 52.202 | 36.674 | 38.833 | 29.155 |
+| function_flags: flags | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| rejection: reject_db | at least 26 dB | 29.76 | 30.19 | 34.35 | 31.29 | 31.78 | 29.29 |
+| reject_analog_db (diagnostic) |  | 32.76 | 32.52 | 32.93 | 35.15 | 34.71 | 36.04 |
+| supply_ripple: ripple_lsb | at most 2 LSB | 0 | 0 | 0 | 0 | 0 | 0 |
+| power: power_uw | at most 400 uW at typ | 339.4 | 289.8 (not judged) | 398.7 (not judged) | 363.9 | 308.3 (not judged) | 428.2 (not judged) |
+| iq_balance: iq_ratio | at least 0.7 | 0.933 | 0.82 | 0.738 | 0.194 | 0.211 | 0.103 |
 
-Block rows, schematic. The wdac, LO buffer and satdet figures come from the same full run,
-except wdac_gain at the fast corner, which timed out there under load and was rerun alone
-with `signoff sim`.
-The comparator decision figures come from `signoff sim` reruns at reltol 1e-5, one per
-corner. The cdac, comparator offset, comparator kickback, sat_recovery and satdet mismatch
-figures come from `signoff sim` runs of the benches as now committed, on the cells with the
-cascoded k mirror, one run per corner and 10 mismatch samples where a row has them.
+The codes are I/Q for no input, the on-LO tone, the off-LO tone and the ripple reading. The
+typical corner is 1.2 V and 27 C, slow is ss, 1.08 V, 0 C with wcs passives, and fast is
+ff, 1.32 V, 85 C with bcs passives.
 
-| Figure | Limit | typ | slow | fast |
+The offset row (10 mismatch samples at typical, extracted blocks, same clean-clone run)
+read 1.5 to 3.5 LSB from mid-scale, from summed analog offsets of 1.31 to 2.94 LSB, against
+4 LSB. At slow and fast the offset misses (`doc/offset_corners.rst`, `offset_corners` and
+`comparator_offset_fast` in `signoff/pending`).
+
+Block rows from the same clean-clone run. Benches that hold the wdac or a mixer simulated
+their extracted netlists (the first mixer drawing), the other blocks are schematics. The
+wdac_gain rows are also given on the schematics (`signoff sim` of `wdac_gain` on the
+committed cells), which is what the configuration now judges. Its 0.628 dB at slow misses
+and is listed in `signoff/pending`.
+
+| Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| wdac_gain_spread_500mhz | at most 0.5 dB | 0.327 | 0.393 | 0.338 |
-| wdac_phase_spread_500mhz | at most 10 deg | 0.654 | 0.752 | 0.630 |
-| wdac_gain_spread_1ghz | at most 0.5 dB | 0.412 | 0.472 | 0.423 |
-| wdac_phase_spread_1ghz | at most 10 deg | 1.09 | 1.17 | 1.20 |
-| wdac_source_margin_m10 | at least 0 V | 0.262 | 0.12 | 0.407 |
-| wdac_fold_margin_m10 | at least 0 V | 0.0998 | 0.0883 | 0.104 |
-| wdac_source_margin_m5 | at least 0 V | 0.243 | 0.103 | 0.388 |
-| wdac_fold_margin_m5 | at least 0 V | 0.0426 | 0.0291 | 0.049 |
-| lo_duty | at most 2 % | 0.81 | 1.54 | 0.857 |
-| lo_skew | at most 15 ps | 8.1 | 15.4 | 8.57 |
-| lo_edge | at most 100 ps | 75.9 | 121 | 55.9 |
-| cdac_reset_if | at most 0.25 mV | 0.0009 | 0.043 | 0.0044 |
-| cdac_reset_top | at most 0.25 mV | 0.0007 | 0.043 | 0.0002 |
-| cdac_reset_plate | at most 0.25 mV | 0.0012 | 0.057 | 0.0065 |
-| cdac_first_cm | at least 0.8 and at most 1.1 V | 0.908 | 0.782 (unmet) | 1.044 |
-| cdac_first_error | at least -0.5 and at most 0.5 LSB | -0.271 | -0.235 | -0.322 |
-| cdac_first_settle | at most 31.25 ns | 2.45 | 7.15 | 2.1 |
+| wdac_gain_spread_500mhz | at most 0.5 dB | 1.25 (schematic 0.370) | 1.12 (schematic 0.628) | 2.56 (schematic 0.423) |
+| wdac_phase_spread_500mhz | at most 10 deg | 7.94 (schematic 1.05) | 3.9 (schematic 2.00) | 23.5 (schematic 0.958) |
+| wdac_gain_spread_1ghz | at most 0.5 dB | 1.34 (schematic 0.401) | 0.617 (schematic 0.402) | 5.16 (schematic 0.414) |
+| wdac_phase_spread_1ghz | at most 10 deg | 35.4 (schematic 2.31) | 5.37 (schematic 1.62) | 89.5 (schematic 1.13) |
+| if_drop | at most 0.44 V | 0.31 to 0.325 (1.08 to 1.32 V, 0 to 85 C) | 0.274 to 0.291 (1.08 to 1.32 V, 0 to 85 C) | 0.352 to 0.366 (1.08 to 1.32 V, 0 to 85 C) |
+| if_drop_250k | at most 0.44 V | 0.309 to 0.325 (1.08 to 1.32 V, 0 to 85 C) | 0.273 to 0.29 (1.08 to 1.32 V, 0 to 85 C) | 0.35 to 0.364 (1.08 to 1.32 V, 0 to 85 C) |
+| if_mirror_drain | at most 50 mV | 0.337 to 11 (1.08 to 1.32 V, 0 to 85 C) | 2.89 to 18.5 (1.08 to 1.32 V, 0 to 85 C) | 0.188 to 17.7 (1.08 to 1.32 V, 0 to 85 C) |
+| wdac_source_margin_m10 | at least 0 V | 0.251 | 0.0713 | 0.431 |
+| wdac_fold_margin_m10 | at least 0 V | 0.114 | 0.126 | 0.0989 |
+| wdac_source_margin_m5 | at least 0 V | 0.233 | 0.0547 | 0.413 |
+| wdac_fold_margin_m5 | at least 0 V | 0.0603 | 0.0693 | 0.0486 |
+| lo_duty | at most 2 % | 0.912 | 1.52 | 0.747 |
+| lo_skew | at most 15 ps | 6.83 | 9.1 | 6.38 |
+| lo_edge | at most 100 ps | 50.3 | 73.5 | 38.3 |
+| cdac_reset_if | at most 0.25 mV | 9.3e-04 | 0.0431 | 0.00443 |
+| cdac_reset_top | at most 0.25 mV | 7.2e-04 | 0.0428 | 1.8e-04 |
+| cdac_reset_plate | at most 0.25 mV | 0.00122 | 0.0573 | 0.00653 |
+| cdac_first_cm | at least 0.8 and at most 1.1 V | 0.918 | 0.814 | 1.03 |
+| cdac_first_error | at least -0.5 and at most 0.5 LSB | -0.271 | -0.234 | -0.323 |
+| cdac_first_settle | at most 31.25 ns | 2.5 | 7.15 | 2.1 |
 | cdac_msb_settle | at most 15.6 ns | 6.85 | 10.1 | 5.1 |
-| cdac_mid_settle | at most 15.6 ns | 3.65 | 6.85 | 2.45 |
+| cdac_mid_settle | at most 15.6 ns | 3.65 | 6.8 | 2.45 |
 | comparator_decision | at most 10 ns | 2.79 | 3.14 | 2.97 |
 | comparator_decision_cm_low | at most 10 ns | 3.64 | 4.18 | 3.59 |
-| comparator_decision_cm_high | at most 10 ns | 5.90 | 6.86 | 5.92 |
+| comparator_decision_cm_high | at most 10 ns | 5.9 | 6.86 | 5.92 |
 | comparator_sign | at most 0 | 0 | 0 | 0 |
+| comparator_offset | at least -3.5 and at most 3.5 mV | -2.15 to 1.65 (10 samples) |  |  |
 | satdet_threshold_low | at least 0.545 V | 0.604 | 0.604 | 0.595 |
 | satdet_threshold_high | at most 0.66 V | 0.604 | 0.604 | 0.595 |
 | satdet_false_trip | at most 0 | 0 | 0 | 0 |
-| satdet_threshold_low_mismatch and _high_mismatch, 10 samples | 0.545 to 0.66 V | 0.585 to 0.620 | | |
-| sat_recovery | at most 93.75 ns | 10.5 | 12.4 | 10.1 |
-| comparator_kickback | at most 0.25 LSB | 0.00002 | 0.00002 | 0.0001 |
-| comparator_offset, 10 samples | -3.5 to 3.5 mV | -2.25 to 1.85 | -2.45 to 1.75 | -3.75 to 4.65 (4 of 10 outside) |
+| satdet_threshold_low_mismatch | at least 0.545 V | 0.589 to 0.623 (10 samples) |  |  |
+| satdet_threshold_high_mismatch | at most 0.66 V | 0.591 to 0.627 (10 samples) |  |  |
+| sat_recovery | at most 93.75 ns | 10.5 | 11.4 | 10.6 |
+| comparator_kickback | at most 0.25 LSB | 3.8e-05 | 5.0e-05 | 1.3e-04 |
 
-The offset figure is the distance from 127.5 of the code that the converter returns, worst
-of I and Q. The bench measures the comparator and mixer terms apart and cannot tell their
-relative sign, so it adds their magnitudes and takes the sign that lowers the code. Over 10
-samples at typical (`signoff sim` of `offset`, schematic, the cells with the cascoded k
-mirror) the worst was 2.5 LSB, in samples 1, 6, 8 and 10, from a summed analog offset of at
-most 1.98 LSB. The chopped mixer term stayed within 0.09 LSB, and with CHOP held low it
-reached 10.6 LSB. The bench took 54 CPU minutes for the 10 samples. The slow and fast
-figures come from `make offset-corners` on samples 1 to 6. Both miss the 4 LSB limit,
-mostly through the chopped mixer term of the 250 kHz mode, which is open and recorded in
-`doc/offset_corners.rst`.
+The crossed corners of the specification's ranges are in `doc/crossings.rst`.
 
-One whole-core reading took 74 minutes of wall time (about 75,000 time points) while
-twelve readings and one block bench shared eight cores, about 45 CPU minutes, so the four
-readings at three corners dominate the CI time.
+### Drawn blocks
 
+| Figure | wdac | mixer |
+|---|---|---|
+| DRC (PDK KLayout deck) | 0 errors | 0 errors |
+| LVS | matched | matched |
+| Area | 24,774 um² (523 by 47 um) | 2,844 um² (131 by 22 um) |
+| Extracted wiring capacitance | 1,534 fF | 257 fF |
+| Block rows, typ / slow / fast | wdac_feedthrough 0.004 / 0.033 / 0.133 slices (at most 0.5) | mixer_mirror_k 0.0500 / 0.0493 / 0.0508 (0.0475 to 0.0525), mixer_lag 41.0 / 55.5 / 40.0 deg (at most 60) |
+
+`signoff run signoff/wdac.toml` and `signoff run signoff/mixer.toml` on the committed tree
+both end in SIGNOFF PASS, with the planted layout fault caught by LVS. The mixer was redrawn
+after the clean-clone run, with the quads beside their cascodes, and no whole-core reading
+has run on the redrawn mixer yet.
+
+## Drawn blocks
+
+The window DAC unit array and the mixer are drawn from the PDK's PCells by
+`layout/draw.py` (`make layout` writes `build/layout/wdac.gds` and `build/layout/mixer.gds`,
+and `make layout-png` the pictures below). `signoff/wdac.toml` and `signoff/mixer.toml`
+judge the drawn cells and their extracted netlists (capacitance only). The whole-core
+configuration simulates their schematics until a whole-core reading has run on the redrawn
+mixer (see Results).
+
+- wdac: two rows of 16 slice positions facing a central FP/FN channel, 523 by 47 um. The
+  slices turn on from the centre outwards on alternating sides, so a linear gradient moves
+  the window's centroid and not its shape, and a dummy unit source closes each row end.
+  Each slice's input pair sits in its own n-well tied to the slice source. FP and FN run
+  as one Metal3 pair on the channel's centre line with a grounded rail beside them, and
+  the gate buses RFG and RFR as a Metal4 pair on the far side of each row.
+- mixer: one row, 131 by 22 um. Each quad pair sits beside its cascodes, so the quad
+  sources SP and SN carry under 3 fF of wiring, because a quad source is a node of about
+  9 kohm at 4 uA. The A and B LO paths are mirror images, and LOA and LOB see two quad
+  gates and about 6 fF of wiring each. The IFP and IFN groups are matched by translation.
+
+![wdac layout](doc/wdac.png)
+
+![mixer layout](doc/mixer.png)
 
 ## Benches
 
@@ -108,6 +157,7 @@ readings at three corners dominate the CI time.
 |---|---|
 | `sense` | Four whole-core readings side by side, each a one-thread ngspice process with the controller in d_cosim: no input, a -10 dBm tone on a 500 MHz LO at an RF phase of 93 degrees, the same tone at LO + 2.5 f_w, and no input with 20 mVpp square ripple at the SAR clock on VDDA, all at f_w = 500 kHz. A reading is the deck `benches/sense_reading.sp`, which a short run deck includes after the corner header, the cells, `cells/sensor_core.sp` and its `.param` lines (`tone`, `tone_frequency`, `tone_phase`, `tone_dbm`, `ripple_vpp`, `fw_sel`). The run decks stay in `build/signoff/sensor.sim.sense/spec/sense/CORNER/NAME/reading.sp`, and one reading is rerun by hand with `ngspice -b reading.sp` in that folder, after editing its `.param` lines if needed. It prints the codes of each reading, `tone_lsb`, `flags`, `reject_db`, `reject_analog_db` (from the top-plate voltages before the first decision, a diagnostic), `ripple_lsb`, `power_uw` (VDDA over the 79-clock cycle ending at VALID) and `iq_ratio` (the smaller over the larger of I and Q of the on-LO reading less the no-input codes). |
 | `offset` | Per mismatch sample: one mixer integrating onto its array for a whole window with the LO static, which gives the corner's IF current, side capacitance and IF levels, then both comparators on a slow ramp at the top plates' conversion common mode, then wdac, both mixers and their arrays over a window with the LO running and no input. The window is compressed in time: each half is run at the mean IF level of that half, 16 steps of 4 ns through the Hann table, and its charge is scaled to the real half window. The pumped charge per LO cycle does not depend on the code because the bias is constant. It prints the code distance from 127.5 (worst of I and Q), the summed analog offset, the terms, and the mixer term with CHOP held low. |
+| `if_common_mode` | Bias, wdac_rf, wdac at code 0, both mixers with the LO held in one phase, their arrays and the detector: a 2 us window in the 500 kHz mode and a 4 us window in the 250 kHz mode. It prints the IF current, SP - FP, the distance of the k mirror drains from FP and the common-mode drop, at 1.08, 1.2 and 1.32 V and at 0, 27 and 85 C at every corner. |
 | `wdac_gain` | wdac, both mixers and their arrays at codes 0, 1, 2, 4, 8, 16 and 31 with a tone on a 0.5 and a 1.0 GHz LO, gain and phase per slice against code 31. |
 | `wdac_headroom` | Every slice on, -10 and -5 dBm at 500 MHz: unit-source VDS - VDSAT and input-pair VSD - VDSAT at their worst instant. |
 | `lo_buffer` | One mixer at 1 GHz: quad gate edges, duty cycle, skew and buffer power. |
@@ -115,6 +165,8 @@ readings at three corners dominate the CI time.
 | `comparator_decision`, `comparator_offset` | Decision time at 0.5 LSB at three common modes, and offset by a slow ramp over mismatch samples. `comparator_offset` is a command bench that first runs the window run of `offset` and then `benches/comparator_offset.sp` at the top plates' conversion common mode. |
 | `comparator_kickback` | One array integrating a mixer's current, then five decisions at mid-code. The top-plate difference at each sampling edge against its value before the first decision. |
 | `satdet_threshold` | The IF drop that raises SAT on each node, with the bias cell, and no trip at 0.5 V. |
+| `wdac_feedthrough` (in `signoff/wdac.toml`) | Bias, wdac_rf and the drawn wdac, AC from a 50 ohm RF source: the code-0 FP-FN feedthrough over one slice's signal at 0.5 and 1.0 GHz, in slice equivalents. |
+| `mixer_mirror` (in `signoff/mixer.toml`) | The drawn mixer with folding-diode fingers and the cascode replica written in the deck: k, the IF current over the folding-diode current, with the IF at VDDA. |
 | `sat_recovery` | Both arrays and the detector after an overflowed reading: the time from RS_N falling to SAT low. |
 
 Every deck that resolves a comparator decision runs at reltol 1e-5. The whole-core
@@ -132,7 +184,7 @@ fingers.
 
 | Setting | Time points | Rejected | Newton iterations | Iterations a point | CPU s |
 |---|---|---|---|---|---|
-| Pulse LO, clock and ripple, tmax 250 ps (as committed) | 11,435 | 1,073 | 38,574 | 3.4 | 409 |
+| Pulse LO, clock and ripple, tmax 250 ps | 11,435 | 1,073 | 38,574 | 3.4 | 409 |
 | tanh LO | 6,517 | 2,227 | 25,866 | 4.0 | 286 |
 | tanh LO, tmax 100 ps | 6,161 | 1,291 | 23,660 | 3.8 | 237 |
 | tanh LO, clock and ripple, tmax 100 ps | 5,966 | 1,275 | 23,110 | 3.9 | 222 |
@@ -155,39 +207,70 @@ Whole readings at typical, schematic, same netlist for both settings:
 
 | Reading | Setting | I, Q | Top plates I, Q (mV) | Time points | Iterations | CPU min |
 |---|---|---|---|---|---|---|
-| quiet | as committed | 127, 127 | 0.671, 0.671 | 78,182 | 271,010 | 38.9 |
+| quiet | pulse sources | 127, 127 | 0.671, 0.671 | 78,182 | 271,010 | 38.9 |
 | quiet | last row above | 127, 127 | 0.671, 0.671 | 26,609 | 149,706 | 22.8 |
-| on-LO, 75 degrees | as committed | 179, 95 | -59.576, 38.345 | 78,173 | 274,527 | 42.5 |
+| on-LO, 75 degrees | pulse sources | 179, 95 | -59.576, 38.345 | 78,173 | 274,527 | 42.5 |
 | on-LO, 75 degrees | last row above | 181, 99 | -62.744, 33.075 | 26,609 | 149,029 | 21.9 |
 
-The cheaper setting kept the no-input reading to 4 uV on every top plate but turned the
-on-LO vector by 5 degrees at the same length (2 and 4 codes), so it is not used. Which of
-its three changes turns the vector is not known yet. The as-committed reading takes 39 to
-43 CPU minutes with four readings side by side and a load average of 7 to 10 on the 8
-cores. The cheaper readings ran four side by side in `signoff sim`, 27 to 28 minutes of
-wall time each at a load average of 10 to 16.
+The readings use the last setting. It kept the no-input reading to 4 uV on every top plate
+but turned the on-LO vector by 5 degrees at the same length (2 and 4 codes). I² + Q², and so
+tone_lsb and reject_db, do not depend on that rotation, but which of the three changes turns
+the vector is not known yet, and it is listed as `sense_cost` in `signoff/pending`. The
+pulse-source reading takes 39 to 43 CPU minutes with four readings side by side and a load
+average of 7 to 10 on the 8 cores. The cheaper readings ran four side by side in
+`signoff sim`, 27 to 28 minutes of wall time each at a load average of 10 to 16.
+
+### CI time
+
+The clean-clone run of `.ci/run` on commit 3aa95e6 took 75 minutes on the 8 cores, with
+the extracted wdac and mixers in every reading and with four to five other ngspice runs of
+the same machine beside it for its first 45 minutes. CPU minutes by bench, read from the
+processes' CPU time every 5 s (processes that ended within the first 32 minutes were not
+sampled):
+
+| Bench | CPU minutes |
+|---|---|
+| `sense`, 12 readings | 335 (28 a reading) |
+| `offset`, 10 samples | 26 for the 15 of its 50 ngspice runs that were sampled |
+| `wdac_gain`, 3 corners | 27 |
+| `if_common_mode`, 3 corners of 9 supply and temperature points | 12 |
+| `comparator_offset`, 10 samples | 9 |
+| `comparator_kickback` | 7 |
+| `wdac_headroom` | 7 |
+| `cdac_settle` | 6 |
+| `lo_buffer` | 2 |
+| `comparator_decision`, `satdet_threshold`, `sat_recovery` | 1.3 |
+| `signoff/mixer.toml` and `signoff/wdac.toml` (DRC, LVS, extraction, rows, fault) | about 1.5 |
+
+With the schematics in the readings, as the configuration now stands, a reading takes about
+23 CPU minutes instead of 28.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make sense` | One reading set (no input, on-LO tone, off-LO tone, supply ripple) of the whole core at the typical corner. It prints the I and Q codes of each reading and the figures. |
+| `make test` | The controller, the layouts and the pytest tests, then `signoff run` on every configuration in `signoff/`. This is what CI runs. |
+| `make sense` | One reading set of the whole core at the typical corner (`CORNER=` picks another). |
+| `make layout`, `make layout-png` | The GDS of wdac and mixer under `build/layout/`, and their pictures in `doc/`. |
+| `make crossings` | The shortest bench of each block at the crossed corners (`doc/crossings.rst`), outside CI. |
 | `make offset-corners` | The offset bench at the slow and fast corners with the 250 kHz mode added, on the first `OFFSET_SAMPLES` samples (10 unless set). |
-| `make test` | The pytest tests of the measurement code, then `signoff run` on every configuration in `signoff/`. This is what CI runs. |
+| `make offset-slow` | The offset bench with the 250 kHz mode added, 10 samples at typical. |
 
 The project needs `signoff`, the sign-off command installed on the design machines, with
-ngspice 45 (OSDI and d_cosim with Icarus), Icarus Verilog and the IHP SG13G2 PDK under
-`PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in
-SIGNOFF OPEN has failures that are all listed in `signoff/pending` with their reasons.
+ngspice 45 (OSDI and d_cosim with Icarus), Icarus Verilog, KLayout, Magic and Netgen, and
+the IHP SG13G2 PDK under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed
+off. A run that ends in SIGNOFF OPEN has failures that are all listed in `signoff/pending`
+with their reasons.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit per block, and `sensor_core.sp`, the top-level netlist that instantiates them |
+| `layout/` | The KLayout script that draws wdac and mixer from the PDK's PCells, and the picture script |
 | `rtl/` | The controller in SystemVerilog and its d_cosim wrapper |
-| `benches/` | Block benches (plain ngspice decks) and the controller include for d_cosim |
-| `pecan_listen/` | The measurement code and the drivers of the `sense` and `offset` command benches |
-| `signoff/` | The configuration, the copy of the locked limits and the pending list |
-| `doc/` | Design review table and design failures |
-| `tests/` | pytest tests, with their own inputs in `tests/cases/` |
+| `benches/` | Block benches and the whole-core reading (plain ngspice decks), the controller include for d_cosim, and the crossed-corner configuration |
+| `pecan_listen/` | The measurement code and the drivers of the `sense`, `offset` and `comparator_offset` command benches |
+| `signoff/` | The configurations, the copies of the locked limits and the pending list |
+| `doc/` | Design review, design failures, crossed corners, offset at the corners, layout pictures |
+| `tests/` | pytest tests, with their own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
