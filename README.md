@@ -37,9 +37,7 @@ the input pairs common mode.
 
 Two sets of runs stand behind the figures below. The schematic columns come from
 `signoff sim` on the committed cells, with the wdac and mixer as schematics, as the
-whole-core configuration now runs them: `sense` at slow and fast, `wdac_gain` at every
-corner, and `sense` at typical on the same cells before the estimated FP, FN, RFG and RFR
-loads were added to `cells/sensor_core.sp` (not yet rerun with them). The extracted columns
+whole-core configuration now runs them (`sense` and `wdac_gain` at every corner). The extracted columns
 come from the clean-clone run of `.ci/run` on commit 3aa95e6, in which every reading and
 block bench simulated the first drawings of wdac and mixer. That run showed the drawn mixer
 losing 4.5 dB and turning the on-LO vector by about 36 degrees at its quad sources
@@ -49,14 +47,14 @@ comes from the model, which is not built yet.
 
 | Row | Limit | Schematic typ | Schematic slow | Schematic fast | Extracted typ | Extracted slow | Extracted fast |
 |---|---|---|---|---|---|---|---|
-| I/Q codes |  | 127/127, 169/82, 127/125, 127/127 | 127/127, 168/77, 127/125, 127/127 | 127/127, 169/96, 127/126, 127/127 | 129/129, 165/122, 130/129, 129/129 | 128/128, 166/120, 128/127, 128/128 | 131/131, 160/134, 132/131, 131/131 |
-| function_typical, function: tone_lsb | 40 to 120 at typ, 32 to 127 | 61.555 | 64.661 | 52.202 | 36.674 | 38.833 | 29.155 |
+| I/Q codes |  | 127/127, 171/85, 127/126, 127/127 | 127/127, 168/77, 127/125, 127/127 | 127/127, 169/96, 127/126, 127/127 | 129/129, 165/122, 130/129, 129/129 | 128/128, 166/120, 128/127, 128/128 | 131/131, 160/134, 132/131, 131/131 |
+| function_typical, function: tone_lsb | 40 to 120 at typ, 32 to 127 | 60.828 | 64.661 | 52.202 | 36.674 | 38.833 | 29.155 |
 | function_flags: flags | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| rejection: reject_db | at least 26 dB | 29.76 | 30.19 | 34.35 | 31.29 | 31.78 | 29.29 |
-| reject_analog_db (diagnostic) |  | 32.76 | 32.52 | 32.93 | 35.15 | 34.71 | 36.04 |
+| rejection: reject_db | at least 26 dB | 35.68 | 30.19 | 34.35 | 31.29 | 31.78 | 29.29 |
+| reject_analog_db (diagnostic) |  | 32.74 | 32.52 | 32.93 | 35.15 | 34.71 | 36.04 |
 | supply_ripple: ripple_lsb | at most 2 LSB | 0 | 0 | 0 | 0 | 0 | 0 |
 | power: power_uw | at most 400 uW at typ | 339.4 | 289.8 (not judged) | 398.7 (not judged) | 363.9 | 308.3 (not judged) | 428.2 (not judged) |
-| iq_balance: iq_ratio | at least 0.7 | 0.933 | 0.82 | 0.738 | 0.194 | 0.211 | 0.103 |
+| iq_balance: iq_ratio | at least 0.7 | 0.955 | 0.82 | 0.738 | 0.194 | 0.211 | 0.103 |
 
 The codes are I/Q for no input, the on-LO tone, the off-LO tone and the ripple reading. The
 typical corner is 1.2 V and 27 C, slow is ss, 1.08 V, 0 C with wcs passives, and fast is
