@@ -7,7 +7,7 @@ XMN0 REF REF VSSA VSSA sg13_lv_nmos w=20u l=2u ng=4      $ 0.5 uA/um, 2 um long 
 
 * NMOS COPIES
 XMC1 VBP IBIAS CAS1 VSSA sg13_lv_nmos w=10u l=0.5u ng=2  $ holds the copy drain at the reference VGS, 0.09 V above VDSAT at slow
-XMN1 CAS1 REF VSSA VSSA sg13_lv_nmos w=21u l=2u ng=4     $ 10.5 uA for the unit-source diode, 5 percent up so the slow-corner drop keeps the top plates above 0.8 V
+XMN1 CAS1 REF VSSA VSSA sg13_lv_nmos w=21u l=2u ng=4     $ about 10.7 uA for the unit-source diode, 7 percent up so the slow-corner drop keeps the top plates above 0.8 V
 XMN2 ISAT REF VSSA VSSA sg13_lv_nmos w=17.6u l=2u ng=4   $ 10 uA through the satdet threshold resistor, narrower because DIBL adds 20 percent at its higher VDS
 XMN3 VG REF VSSA VSSA sg13_lv_nmos w=4u l=2u             $ 2 uA through the replica PMOS
 
