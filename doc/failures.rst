@@ -161,9 +161,9 @@ fast, because the NMOS copy of IBIAS that feeds the unit-source diode sat at VDD
 PMOS VSG (0.52 to 0.86 V) while the reference sat at its own VGS, and DIBL moved the copy
 from 9.3 to 11.3 uA. A cascode diode now sits on top of the reference and gives that copy
 a cascode, so its drain stays within 16 mV of the reference's and it carries 10.6 to
-10.8 uA at every corner (DC operating points of bias, wdac_rf and wdac), and the copy is
-sized 5 percent wide (about 7 percent more current, 10.6 to 10.8 uA). ``cdac_first_cm`` now reads 0.918, 0.814 and 1.027 V (extracted mixer,
-``signoff sim`` of ``cdac_settle``).
+10.8 uA at every corner (DC operating points of bias, wdac_rf and wdac), because the copy
+is 5 percent wider than the reference. ``cdac_first_cm`` now reads 0.918, 0.814 and
+1.027 V (extracted mixer, ``signoff sim`` of ``cdac_settle``).
 
 First-step error of cdac_settle with the extracted mixer
 --------------------------------------------------------
