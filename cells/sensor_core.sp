@@ -27,14 +27,6 @@ XSAT IFIP IFIN IFQP IFQN ISAT NBIAS SAT VDDA VSSA satdet
 * LONG ROUTES
 XWFP FP VSSA cparasitic c=20f                              $ FP and FN out to both mixers
 XWFN FN VSSA cparasitic c=20f
-
-* ESTIMATED LOADS OF THE DRAWN BLOCKS
-* The whole-core configuration simulates the wdac and mixer schematics, which carry no wire
-* loads of their own since they were drawn, so their longest nets are loaded here.
-XWFPA FP VSSA cparasitic c=30f                             $ FP bus along the slices
-XWFNA FN VSSA cparasitic c=30f
-XWRFG RFG VSSA cparasitic c=25f                            $ gate bus over 31 slices
-XWRFR RFR VSSA cparasitic c=25f
 XWIFIP IFIP VSSA cparasitic c=30f                          $ IF from the quads across the arrays
 XWIFIN IFIN VSSA cparasitic c=30f
 XWIFQP IFQP VSSA cparasitic c=30f

@@ -3,7 +3,7 @@
 * SHARED DUMMY PAIR
 * Takes the current of every slice that is off and splits it evenly between FP and FN,
 * so the folding diodes, mirrors and quads keep one bias at every code.
-XMDP FP VG SD SD sg13_lv_pmos w=32u l=0.5u ng=8       $ eight 4 um fingers, slightly wider than 31 slices so its density stays below a slice's
+XMDP FP VG SD SD sg13_lv_pmos w=32u l=0.5u ng=8       $ eight 4 um fingers, as wide as 32 slices, so its density never exceeds a slice's
 XMDN FN VG SD SD sg13_lv_pmos w=32u l=0.5u ng=8
 
 * FOLDING DIODES
@@ -58,6 +58,12 @@ XS27 T27 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
 XS28 T28 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
 XS29 T29 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
 XS30 T30 RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
+
+* KEEPER
+* A 32nd slice with its code on VSSA, so one unit always flows through the dummy pair. At
+* code 31 the pair would otherwise cut off, and SD then takes 30 to 40 ns to recharge when
+* the code falls from the window's peak, which dips the IF current by 16 percent.
+XSK VSSA RFG RFR VBP SD FP FN VDDA VSSA wdac_slice
 .ends wdac
 
 

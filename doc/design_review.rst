@@ -177,8 +177,9 @@ Its findings, most serious first, with the fix and what covers each.
        level, current, capacitance and common mode from that run. The comparator ramp became
        the command bench ``comparator_offset`` for this.
      - ``offset``, ``comparator_offset`` and ``cdac_settle`` at their corners, and
-       ``make offset-corners`` (``doc/offset_corners.rst``). The fast corner shows an open
-       comparator offset (``comparator_offset_fast`` in ``signoff/pending``).
+       ``make offset-corners`` (``doc/offset_corners.rst``). At the fast corner's common mode
+       this showed a comparator offset of up to 4.65 mV, and the latch was redesigned
+       (``doc/failures.rst``, comparator offset at the fast corner).
    * - The offset figure missed the converter's transfer centre, which lies between codes
        127 and 128.
      - moderate

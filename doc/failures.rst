@@ -221,15 +221,41 @@ run. The deck now uses ``mean`` over the integration window.
 Comparator offset at the fast corner
 ------------------------------------
 
-With the ramp at the top plates' own common mode, the comparator offset over 10 samples was
--2.25 to 1.85 mV at typical (0.88 to 0.96 V) and -2.45 to 1.75 mV at slow (0.76 to 0.83 V),
-but -3.75 to 4.65 mV at fast (1.02 to 1.08 V), 3.0 mV sigma, with samples 3, 4, 5 and 10
-outside the row's 3.5 mV (``signoff sim`` of ``comparator_offset``, schematic). The same
-samples read 0.45, -0.85, 0.65 and 1.85 mV at typical. The earlier ramp at 0.95 V hid
-this. We take the cause to be the one met in the first comparator, input-pair drains that
-leave saturation before the latch fires, now at a higher common mode and 85 C, but no run
-has yet separated the common mode from the process and temperature. The row is held at
-typical in CI, so the miss is listed as the open case ``comparator_offset_fast``.
+At 1.32 V and 85 C the conversion common mode is 1.00 to 1.06 V, and the comparator offset
+spread to -3.85 to +4.65 mV over 10 samples (2.6 mV sigma, against 1.3 mV at typical). The
+latch was released by NMOS gated by the preamplifier outputs, which turn off only near Vtn.
+At that common mode the pair drains had reached the tail node about 1.5 ns after the clock
+edge, so the pair was in triode and its difference had collapsed before the latch fired. The
+latch devices then reached the input divided by 2.3 rather than 6. A voltage source in series
+with one gate at a time, without mismatch, gave these divisors, and the common mode moved
+them more than the temperature did.
+
+The latch is now fed by PMOS gated by PREP and PREN, which fire about |Vtp| below VDDA at any
+input common mode, with the input pair widened to 60 um2 a side and 100 fF of MIM on each
+preamplifier output to slow their fall. Over 10 samples the offset is -1.75 to +0.85 mV at
+fast, -1.55 to +1.25 mV at slow and -1.35 to +1.05 mV at typical (``signoff sim`` of
+``comparator_offset``, extracted wdac and mixer, about 0.9 mV sigma at every corner). The
+decision time at a 1.30 V common mode is 3.4, 7.0 and 4.4 ns at fast, slow and typical, and
+each decision draws 2.05 pC instead of 1.21 pC.
+
+Dummy pair cut off at the window's peak
+---------------------------------------
+
+At code 31 every unit flows to its own pair, so the shared dummy pair carried no current and
+its source node SD, which holds every steering switch's drain and the dummy pair's well,
+was left floating. When the window fell from 31 to 30, the switched unit first had to recharge
+SD, and the IF common-mode current dipped by 16 percent (3.99 to 3.36 uA at slow) for 30 to
+40 ns. The offset bench's compressed half window scaled that dip 15.6 and 31 times, which
+took up to 1.3 LSB off its chopped mixer term, always with the sign of the unchopped term.
+With the extracted wdac, code 31 also stood apart in ``wdac_gain``, whose per-code spread at
+1 GHz read 0.49 dB at typical and 0.52 dB at fast against 0.5.
+
+The array's spare position now holds a keeper, a 32nd slice with its code on VSSA, so one
+unit always flows through the dummy pair. ``wdac_gain`` on the extracted wdac then reads
+0.35, 0.28 and 0.48 dB at 1 GHz and 0.20, 0.39 and 0.20 dB at 0.5 GHz at typical, slow and
+fast. The keeper's pair adds
+to the code-0 feedthrough, which reads 0.085, 0.048 and 0.236 slice equivalents at typical,
+slow and fast (``signoff run signoff/wdac.toml``), and its unit adds 5 uA of supply current.
 
 Chopped mixer term at the slow and fast corners
 -----------------------------------------------

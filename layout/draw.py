@@ -101,7 +101,7 @@ def ptap(cell, x0, net):
 
 def wire(cell, terms, tracks, both=(), rail=None):
     """Drops a Metal2 line from each terminal to the track of its net. rail(net, x) renames the
-    net after the side is chosen, which ties off a dummy slice."""
+    net after the side is chosen, which ties the keeper slice's code input to VSSA."""
     for net, x, y, d in terms:
         sides = tracks[net]
         if d:
@@ -151,15 +151,15 @@ def column_x(column):
 
 def slice_order():
     """Array positions (column, row) of T0 to T30, row +1 being A. T0 sits beside the centre
-    and its point image is the spare dummy. The rest follow in point-symmetric pairs whose first
+    and its point image is the keeper slice. The rest follow in point-symmetric pairs whose first
     member alternates in x, so under a linear gradient every odd code is off only by T0's own
     offset and the even codes alternate about it."""
     def where(p):
         return p[0] - (COLUMNS + 1) / 2, p[1] / 2
 
     first = (COLUMNS // 2, 1)
-    spare = (COLUMNS + 1 - first[0], -1)
-    pairs, seen = [], {first, spare}
+    keeper = (COLUMNS + 1 - first[0], -1)
+    pairs, seen = [], {first, keeper}
     cells = [(c, r) for c in range(1, COLUMNS + 1) for r in (1, -1)]
     for p in sorted(cells, key=lambda p: (abs(where(p)[0]), -p[1])):
         if p not in seen:
@@ -169,7 +169,7 @@ def slice_order():
     order = [first]
     for k, (p, q) in enumerate(pairs):
         order += [p, q] if k % 2 else [q, p]
-    return order, spare
+    return order, keeper
 
 
 def slice_tracks(lower):
@@ -186,9 +186,9 @@ def slice_tracks(lower):
     return t
 
 
-def wdac_slice(name, dummy, lower):
-    """One unit slice. The dummy slice has the same devices with every terminal and well on a
-    rail (NMOS on VSSA, PMOS on VDDA); its wires take the same sides as the live slice's."""
+def wdac_slice(name, lower, keeper=False):
+    """One unit slice. The keeper has its code input on VSSA, so its unit current always flows
+    through the shared dummy pair."""
     c = ly.create_cell(name)
     terms = []
     terms += ptap(c, 0.2, "VSSA")
@@ -208,16 +208,14 @@ def wdac_slice(name, dummy, lower):
     terms += ntap(c, 23.6, "S")
     box(c, "NWell", 17.7, -0.6, 24.5, 1.6)
     tr = slice_tracks(lower)
-    if dummy:
-        wire(c, terms, tr, both=("VSSA", "VDDA"), rail=lambda net, x: "VSSA" if x < 4.5 else "VDDA")
-        return c
 
     # code input
     box(c, "M1", 3.4 + 0.405 - 0.13, -0.41, 5.0 + 0.405 + 0.13, -0.25)
-    wire(c, terms, tr, both=("VSSA", "VDDA"))
+    rail = (lambda net, x: "VSSA" if net == "T" else net) if keeper else None
+    wire(c, terms, tr, both=("VSSA", "VDDA"), rail=rail)
     spans = {}
     for net, x, y, d in terms:
-        if net in ("TB", "TD", "U", "S", "T"):
+        if net in ("TB", "TD", "U", "S") or (net == "T" and not keeper):
             lo, hi = spans.get(net, (x, x))
             spans[net] = (min(lo, x), max(hi, x))
     for net, (lo, hi) in spans.items():
@@ -366,20 +364,20 @@ def wdac_row(name, lower, slices):
 
 def wdac():
     top = ly.create_cell("wdac")
-    order, spare = slice_order()
+    order, _ = slice_order()
     code = {p: k for k, p in enumerate(order)}
-    cells = {lower: (wdac_slice("wdac_slice_" + "ab"[lower], False, lower),
-                     wdac_slice("wdac_dummy_" + "ab"[lower], True, lower),
+    cells = {lower: (wdac_slice("wdac_slice_" + "ab"[lower], lower),
+                     wdac_slice("wdac_keeper_" + "ab"[lower], lower, keeper=True),
                      wdac_end("wdac_end_" + "ab"[lower], lower)) for lower in (False, True)}
     rows, spans, reach = {}, {}, []
     for lower in (False, True):
-        live, dead, end = cells[lower]
+        live, keeper, end = cells[lower]
         r = -1 if lower else 1
         slices = [(end, 0.0), (end, column_x(COLUMNS + 1))]
         for column in range(1, COLUMNS + 1):
             x = column_x(column)
             k = code.get((column, r))
-            slices.append((dead if k is None else live, x))
+            slices.append((keeper if k is None else live, x))
             if k is not None:
                 y = mirror_y(WB["T"]) if lower else WB["T"]
                 label(top, "M3", f"T{k}", x + 3.05, y)

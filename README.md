@@ -26,7 +26,8 @@ Radio Applications", IEEE TCAS-I, 2018, Sections II and IV).
 
 A slice that is off steers its 5 uA into one shared dummy pair, so the folding diodes,
 mirrors and quads carry the same current at every window code and only the number of
-signal pairs follows the Hann table. The window therefore holds in gm with no gain or
+signal pairs follows the Hann table. A 32nd slice, the keeper, always steers into the dummy
+pair, which therefore never cuts off at the window's peak. The window therefore holds in gm with no gain or
 phase that moves with the code. Each mixer copies the folding current with k = 1/20
 through cascoded mirrors whose gate VCAS comes from a replica in wdac, so the mirror output
 drains sit at FP and the common-mode drop of the IF nodes does not follow VDDA. An off
@@ -137,6 +138,8 @@ mixer (see Results).
 - wdac: two rows of 16 slice positions facing a central FP/FN channel, 523 by 47 um. The
   slices turn on from the centre outwards on alternating sides, so a linear gradient moves
   the window's centroid and not its shape, and a dummy unit source closes each row end.
+  The one spare position holds the keeper, a slice whose code input is tied to VSSA, so the
+  shared dummy pair never cuts off at code 31.
   Each slice's input pair sits in its own n-well tied to the slice source. FP and FN run
   as one Metal3 pair on the channel's centre line with a grounded rail beside them, and
   the gate buses RFG and RFR as a Metal4 pair on the far side of each row.
