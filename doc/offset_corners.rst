@@ -16,14 +16,14 @@ summed analog offset (1.98 and 1.95 LSB).
 Run
 ---
 
-``make offset-corners OFFSET_SAMPLES=6``, schematic, on the cells with the cascoded k mirror
-(working tree after commit b8475da), before the bias cascode and before the drawn wdac and
-mixer were hooked into the benches. It has not been rerun since. Terms are in LSB of each
-corner's VDDA/1024.
+``make offset-corners OFFSET_SAMPLES=6 OFFSET_JOBS=2`` on commit 5513e2f, with the extracted
+wdac (keeper slice included) and mixers and the comparator whose latch is fed by PMOS. Terms
+are in LSB of each corner's VDDA/1024. The unchopped term is the 500 kHz mixer term with CHOP
+held low, a diagnostic.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 7 9 10 15 15 15 10
+   :widths: 7 6 8 8 13 13 13 12 10
 
    * - Corner
      - Sample
@@ -32,118 +32,133 @@ corner's VDDA/1024.
      - Comparator I / Q
      - Mixer 500 kHz I / Q
      - Mixer 250 kHz I / Q
+     - Unchopped I / Q
      - Ramp common mode (V)
    * - fast
      - 1
-     - 6.500
-     - 5.903
-     - 0.194 / 2.521
-     - 0.437 / 0.542
-     - -5.709 / -1.313
-     - 1.0203
+     - 3.500
+     - 2.959
+     - -1.435 / 1.901
+     - 0.083 / 0.340
+     - 0.024 / 1.058
+     - -10.3 / 4.4
+     - 1.0304
    * - fast
      - 2
-     - 2.500
-     - 2.445
-     - 0.116 / -0.504
-     - 0.713 / 1.034
-     - -2.329 / -1.089
-     - 1.0451
+     - 1.500
+     - 1.271
+     - 0.659 / -0.504
+     - -0.045 / 0.058
+     - -0.612 / -0.112
+     - -15.8 / -9.3
+     - 1.0211
    * - fast
      - 3
-     - 6.500
-     - 5.519
-     - 3.375 / -0.349
-     - 0.830 / 0.246
-     - -1.483 / -5.170
-     - 1.0629
+     - 1.500
+     - 0.650
+     - -0.349 / -0.272
+     - 0.093 / 0.003
+     - 0.248 / -0.378
+     - -6.9 / -12.0
+     - 1.0288
    * - fast
      - 4
-     - 6.500
-     - 5.570
-     - -2.909 / -3.064
-     - -0.193 / 0.326
-     - -1.501 / -2.506
-     - 1.0419
+     - 1.500
+     - 1.451
+     - -0.504 / -0.815
+     - 0.265 / -0.092
+     - 0.926 / -0.636
+     - 0.6 / -16.2
+     - 1.0532
    * - fast
      - 5
-     - 6.500
-     - 6.387
-     - 3.375 / -0.427
-     - 0.395 / 0.695
-     - -3.012 / -2.626
-     - 1.0534
+     - 1.500
+     - 0.919
+     - -0.582 / -0.116
+     - -0.006 / 0.163
+     - -0.337 / 0.345
+     - -16.6 / -4.9
+     - 1.0212
    * - fast
      - 6
-     - 4.500
-     - 4.486
-     - -0.582 / 2.599
-     - -0.771 / 0.916
-     - -3.394 / -1.887
-     - 1.0650
+     - 2.500
+     - 2.253
+     - -0.659 / -1.668
+     - 0.172 / -0.054
+     - 0.495 / -0.585
+     - -5.3 / -16.0
+     - 1.0594
    * - slow
      - 1
-     - 6.500
-     - 6.329
-     - -0.521 / 2.039
-     - -0.094 / -0.022
-     - -5.808 / -1.995
-     - 0.7626
+     - 3.500
+     - 2.790
+     - -1.090 / 1.375
+     - -1.700 / -0.118
+     - -0.526 / 0.051
+     - -16.8 / 0.8
+     - 0.8187
    * - slow
      - 2
      - 3.500
-     - 2.744
-     - 0.996 / 0.332
-     - 0.484 / 1.499
-     - -0.338 / -2.412
-     - 0.7828
+     - 3.171
+     - 0.996 / -0.521
+     - -2.175 / -0.288
+     - -2.099 / -0.552
+     - -24.8 / -17.6
+     - 0.8089
    * - slow
      - 3
-     - 4.500
-     - 4.269
-     - 0.237 / -0.901
-     - 0.896 / -0.185
-     - -2.770 / -3.368
-     - 0.7981
+     - 2.500
+     - 1.572
+     - -0.427 / 0.521
+     - -1.033 / -0.335
+     - 0.589 / -1.050
+     - -12.1 / -20.1
+     - 0.8148
    * - slow
      - 4
-     - 6.500
-     - 6.258
-     - -0.521 / -0.711
-     - 0.652 / 0.194
-     - -2.204 / -5.547
-     - 0.7792
+     - 2.500
+     - 1.653
+     - -0.142 / -0.237
+     - -1.511 / -0.234
+     - 0.986 / -0.866
+     - -3.6 / -23.5
+     - 0.8390
    * - slow
      - 5
-     - 5.500
-     - 5.354
-     - 0.237 / -0.047
-     - 0.986 / -0.250
-     - -2.467 / -5.307
-     - 0.7903
+     - 2.500
+     - 2.201
+     - -0.332 / -0.142
+     - -1.869 / -0.173
+     - -1.095 / -0.310
+     - -25.5 / -9.6
+     - 0.8080
    * - slow
      - 6
-     - 8.500
-     - 8.255
-     - -2.323 / -0.901
-     - -0.293 / 0.802
-     - -5.932 / -3.300
-     - 0.7990
+     - 3.500
+     - 2.876
+     - -1.375 / -1.564
+     - -1.502 / -0.215
+     - 0.329 / -0.476
+     - -10.1 / -23.7
+     - 0.8433
 
-It took 129 CPU minutes for the 12 sample runs, about 11 a sample, in 46 minutes on three cores.
+The 12 sample runs took 78 minutes of wall time as two jobs, beside other simulations on the
+same 8 cores.
 
 Findings
 --------
 
-- The 4 LSB limit is missed at both corners, in 10 of the 12 sample runs: 3.5 to 8.5 LSB at
-  slow and 2.5 to 6.5 LSB at fast.
-- The 250 kHz mode's chopped mixer term dominates, up to 5.9 LSB at slow and 5.7 LSB at
-  fast, negative in every sample and both paths. In the 500 kHz mode it stays within
-  1.5 LSB at slow and 1.0 LSB at fast, against 0.09 LSB at typical.
-- The unchopped 500 kHz term was -4.6 to -54.6 LSB at slow and -28.9 to -76.7 LSB at
-  fast, negative in every sample, against either sign within 10.6 LSB at typical. Whether
-  this belongs to the circuit or to the start of the compressed half window is not
-  separated yet.
-- The comparator term at fast reached 3.4 LSB (sample 3). Over 10 samples at fast the
-  ``comparator_offset`` bench put samples 3, 4, 5 and 10 outside 3.5 mV.
+- Every sample meets the 4 LSB limit at both corners: 2.5 to 3.5 LSB at slow and 1.5 to
+  3.5 LSB at fast. The summed analog offset is at most 3.17 LSB.
+- The comparator term is within 1.9 LSB. Before the comparator's latch was redesigned the
+  same bench read up to 3.4 LSB at fast (schematic, samples 1 to 6), and it is now the
+  smaller term in most samples.
+- The chopped 250 kHz term is within 2.1 LSB. On the schematic before the keeper slice it
+  reached 5.9 LSB. Part of that came from the dummy pair's cut-off at code 31, which the
+  compressed half window scaled 15.6 to 31 times (``doc/failures.rst``).
+- At slow the 500 kHz I term is negative in every sample (-1.0 to -2.2 LSB) while the Q term
+  stays within 0.34 LSB. The compressed window steps the code on LO I edges, and whether that
+  alignment sets the I term has not been run.
+- The unchopped term stays below 26 LSB in magnitude, against up to 77 LSB in the earlier run.
 - Not run: samples 7 to 10 at slow and fast, and the 250 kHz mode at typical on these cells.

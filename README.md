@@ -214,10 +214,14 @@ Whole readings at typical, schematic, same netlist for both settings:
 | on-LO, 75 degrees | last row above | 181, 99 | -62.744, 33.075 | 26,609 | 149,029 | 21.9 |
 
 The readings use the last setting. It kept the no-input reading to 4 uV on every top plate
-but turned the on-LO vector by 5 degrees at the same length (2 and 4 codes). I² + Q², and so
-tone_lsb and reject_db, do not depend on that rotation, but which of the three changes turns
-the vector is not known yet, and it is listed as `sense_cost` in `signoff/pending`. The
-pulse-source reading takes 39 to 43 CPU minutes with four readings side by side and a load
+but turned the on-LO vector by 5 degrees at the same length (2 and 4 codes). To find which
+change turns it, the on-LO reading at typical on the extracted wdac and mixer (RF phase 93
+degrees) was run once more with pulse LO and clock sources but with tmax 100 ps and chgtol
+1e-13. It returned the same codes as the tanh sources (164/93), with the top-plate
+differences 0.05 and 0.12 mV apart (-42.406 and 40.780 mV against -42.354 and 40.664 mV), in
+63,934 time points against 26,609. The source shape therefore does not turn the vector, and
+the 5 degrees came with tmax or chgtol, both of which the readings now hold tighter. The
+pulse-source reading took 39 to 43 CPU minutes with four readings side by side and a load
 average of 7 to 10 on the 8 cores. The cheaper readings ran four side by side in
 `signoff sim`, 27 to 28 minutes of wall time each at a load average of 10 to 16.
 
