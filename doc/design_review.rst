@@ -159,17 +159,19 @@ Its findings, most serious first, with the fix and what covers each.
      - The on-LO tone's RF phase is 93 degrees, which puts I and Q near equal at typical, and
        ``sense`` prints ``iq_ratio``, the smaller over the larger of the two.
      - ``iq_balance`` (at least 0.7) of ``sense`` at every corner, and
-       ``tests/test_figures.py``.
+       ``tests/test_figures.py``. On the extracted core the vector turns to -28 degrees at
+       fast, and the row reads 0.541 there (listed in ``signoff/pending``).
    * - Rejection read from codes at reltol 3e-3 is partly numerical, since the last
        decisions carry about one LSB of solver uncertainty.
      - moderate
-     - Open. A study at reltol 3e-4 was started on the quiet and off-LO readings and stopped
-       unfinished after 72 CPU minutes each. The readings also moved to smooth LO sources and
-       chgtol 1e-13 for time, which turns the on-LO vector by 5 degrees at the same length
-       against the pulse sources (``sense_cost``).
-     - None yet (``sense_tolerance`` and ``sense_cost`` in ``signoff/pending``). The
-       rejection diagnostic from the top plates, ``reject_analog_db``, carries no code
-       rounding.
+     - The quiet and off-LO readings at every corner were run at 3e-3 and at 3e-4 on the
+       extracted core (commit 5513e2f). All 12 codes agree, and the top-plate differences
+       before the first decision agree within 0.21 mV (0.16 LSB at fast), most within 0.08 mV.
+       A reading at 3e-4 takes 43,000 to 56,000 time points against 26,600. The readings stay
+       at 3e-3. The smooth LO and clock sources give the same on-LO codes as pulse sources at
+       the same step control (README, cost of a whole-core reading).
+     - The comparison in the README, run outside CI. ``reject_analog_db`` of ``sense``, from
+       the top plates, carries no code rounding.
    * - Block benches ran at typical levels at every corner (offset IF level, comparator
        ramp common mode, cdac_settle currents).
      - moderate
@@ -191,12 +193,13 @@ Its findings, most serious first, with the fix and what covers each.
        rectangular window (1.83 slice equivalents at 0.5 GHz in an AC run at typical).
      - moderate
      - An off PMOS from RFG to FN and its mirror from RFR to FP make the term common mode,
-       sized on the extracted wdac, which reads 0.004, 0.033 and 0.133 slice equivalents at
-       typical, slow and fast (clean-clone run of commit 3aa95e6). The layout runs RFG and FP on different metals with a
-       grounded shield between them.
+       sized on the extracted wdac. With the keeper slice it reads 0.085, 0.048 and 0.236 slice
+       equivalents at typical, slow and fast (``signoff run signoff/wdac.toml`` on commit
+       5513e2f). The layout runs RFG and FP on different metals with a grounded shield between
+       them.
      - ``wdac_feedthrough`` of ``signoff/wdac.toml`` on the extracted wdac at every corner.
-       Rejection on the extracted core read 31.3, 31.8 and 29.3 dB at typical, slow and fast
-       in the same run, but that core is not yet signed off (``extracted_core``).
+       Rejection on the extracted core reads 31.13, 34.49 and 32.48 dB at typical, slow and
+       fast (``signoff sim`` of ``sense`` on commit 5513e2f).
    * - CI time. Extracted blocks, the model's block runs and planted faults would take the
        whole run past 120 minutes.
      - serious

@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while bringing up the first-cut schematic, with its cause and
-the fix now in the cells. Figures come from schematic runs named in each entry.
+Each entry is a failure met while bringing up the schematic and the drawn blocks, with its
+cause and the fix now in the cells. Figures come from the runs named in each entry.
 
 Unit currents and the mirror ratio moved with the corner
 --------------------------------------------------------
@@ -196,9 +196,9 @@ block's code-0 feedthrough read 0.78 slice equivalents at 0.5 GHz and 1.40 at 1 
 (``wdac_feedthrough``, extracted), because the model gives separate fingers about 25
 percent more gate coupling than the same device written with ng, and the drawn wiring adds
 about 3 fF from RFG to FN. Their width is now set from the extracted feedthrough (15 um),
-which reads 0.004, 0.033 and 0.133 at typical, slow and fast (clean-clone run of commit
-3aa95e6). The schematic alone is now
-under-neutralised (0.35 slice equivalents at 0.5 GHz and 0.69 at 1 GHz in the AC run at
+which read 0.004, 0.033 and 0.133 at typical, slow and fast (clean-clone run of commit
+3aa95e6), and 0.085, 0.048 and 0.236 once the keeper slice was added. The schematic alone is
+now under-neutralised (0.35 slice equivalents at 0.5 GHz and 0.69 at 1 GHz in the AC run at
 typical), so only the extracted wdac shows the designed feedthrough.
 
 Corner common mode in a plain deck
@@ -272,8 +272,17 @@ window run of sample 1, with the LO static, the IF currents of the two sides dif
 running differed by about 24 percent, so the imbalance comes with the running LO. Each compressed
 half window of sample 1 carried the same charge imbalance (about 50 fC) in both modes,
 although the 250 kHz half has twice the LO cycles, which points at the start of the
-compressed half window rather than at charge pumped every cycle. That has not been
-separated yet, and the case stays open as ``offset_corners``.
+compressed half window rather than at charge pumped every cycle.
+
+Rerun on the extracted cells with the dwell of the compressed window doubled from 4 to 8 ns,
+the first half of the worst slow sample read -6.86 and -6.88 LSB in the 250 kHz mode, so the
+charge grows with time from the first nanosecond, and the large unchopped term is a steady
+current that comes with the running LO. The part that did not scale came from the dummy
+pair's cut-off at code 31 (entry above). The rest of the chopped term, up to about 1 LSB,
+is left because the two halves integrate at different IF levels (1.006 and 0.859 V at slow),
+and the offset current of the running LO depends on that level. With the keeper slice and the
+redesigned comparator, ``make offset-corners`` reads 2.5 to 3.5 LSB at slow and 1.5 to
+3.5 LSB at fast over samples 1 to 6 (``doc/offset_corners.rst``).
 
 Extracted mixer lags at the quad sources
 ----------------------------------------
@@ -296,8 +305,9 @@ and 9 degrees of the schematic at 0.5 GHz, and a new row of ``signoff/mixer.toml
 ``mixer_lag``, holds the lag of the IF current behind FP-FN at 0.5 GHz to 60 degrees (41,
 56 and 40 degrees at typical, slow and fast, against 71 to 90 for the first drawing). The
 longer LO lines of this arrangement slowed the quad gate edge at slow to 92 ps (100 ps
-row, one ``lo_buffer`` run by hand). No whole-core reading has run on the redrawn mixer
-yet, so the whole-core configuration simulates the wdac and mixer schematics, with their
-main wire loads estimated in ``cells/sensor_core.sp``, and the extracted figures stay
-listed as ``extracted_core``.
+row, one ``lo_buffer`` run by hand). With the redrawn mixer and the extracted wdac in every
+reading, the on-LO tone reads 50.9, 53.0 and 42.1 LSB at typical, slow and fast, and
+rejection 31.13, 34.49 and 32.48 dB (``signoff sim`` of ``sense`` on commit 5513e2f). The
+on-LO vector sits at -43 and -46 degrees at typical and slow, but at -28 degrees at fast,
+where ``iq_ratio`` reads 0.541 against 0.7. That row is listed in ``signoff/pending``.
 

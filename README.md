@@ -36,78 +36,87 @@ the input pairs common mode.
 
 ## Results
 
-Two sets of runs stand behind the figures below. The schematic columns come from
-`signoff sim` on the committed cells, with the wdac and mixer as schematics, as the
-whole-core configuration now runs them (`sense` and `wdac_gain` at every corner). The extracted columns
-come from the clean-clone run of `.ci/run` on commit 3aa95e6, in which every reading and
-block bench simulated the first drawings of wdac and mixer. That run showed the drawn mixer
-losing 4.5 dB and turning the on-LO vector by about 36 degrees at its quad sources
-(`doc/failures.rst`), so the whole-core configuration simulates the schematics again and
-the extracted figures stay listed as `extracted_core` in `signoff/pending`. No figure here
-comes from the model, which is not built yet.
+Every reading and block bench simulates the extracted netlists of the drawn wdac and mixer,
+and the other blocks as schematics. The extracted columns come from `signoff sim` of `sense`
+at each corner on commit 5513e2f, the cells of this release. The schematic columns come from
+`signoff sim` on commit 64e3325, with the wdac and mixer as schematics and their main wire
+loads estimated, before the keeper slice and the comparator's new latch, so they show the
+drawing's effect together with those two changes. No figure here comes from the model, which
+is not built yet.
 
 | Row | Limit | Schematic typ | Schematic slow | Schematic fast | Extracted typ | Extracted slow | Extracted fast |
 |---|---|---|---|---|---|---|---|
-| I/Q codes |  | 127/127, 171/85, 127/126, 127/127 | 127/127, 168/77, 127/125, 127/127 | 127/127, 169/96, 127/126, 127/127 | 129/129, 165/122, 130/129, 129/129 | 128/128, 166/120, 128/127, 128/128 | 131/131, 160/134, 132/131, 131/131 |
-| function_typical, function: tone_lsb | 40 to 120 at typ, 32 to 127 | 60.828 | 64.661 | 52.202 | 36.674 | 38.833 | 29.155 |
+| I/Q codes |  | 127/127, 171/85, 127/126, 127/127 | 127/127, 168/77, 127/125, 127/127 | 127/127, 169/96, 127/126, 127/127 | 127/127, 164/92, 128/126, 127/127 | 127/127, 164/89, 127/126, 127/127 | 127/127, 164/107, 128/127, 127/127 |
+| function_typical, function: tone_lsb | 40 to 120 at typ, 32 to 127 | 60.828 | 64.661 | 52.202 | 50.931 | 53.038 | 42.059 |
 | function_flags: flags | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| rejection: reject_db | at least 26 dB | 35.68 | 30.19 | 34.35 | 31.29 | 31.78 | 29.29 |
-| reject_analog_db (diagnostic) |  | 32.74 | 32.52 | 32.93 | 35.15 | 34.71 | 36.04 |
+| rejection: reject_db | at least 26 dB | 35.68 | 30.19 | 34.35 | 31.13 | 34.49 | 32.48 |
+| reject_analog_db (diagnostic) |  | 32.74 | 32.52 | 32.93 | 33.04 | 32.48 | 33.46 |
 | supply_ripple: ripple_lsb | at most 2 LSB | 0 | 0 | 0 | 0 | 0 | 0 |
-| power: power_uw | at most 400 uW at typ | 339.4 | 289.8 (not judged) | 398.7 (not judged) | 363.9 | 308.3 (not judged) | 428.2 (not judged) |
-| iq_balance: iq_ratio | at least 0.7 | 0.955 | 0.82 | 0.738 | 0.194 | 0.211 | 0.103 |
+| power: power_uw | at most 400 uW at typ | 339.4 | 289.8 (not judged) | 398.7 (not judged) | 378.9 | 321.3 (not judged) | 442.2 (not judged) |
+| iq_balance: iq_ratio | at least 0.7 | 0.955 | 0.82 | 0.738 | 0.946 | 0.974 | 0.541 (missed, listed) |
 
 The codes are I/Q for no input, the on-LO tone, the off-LO tone and the ripple reading. The
 typical corner is 1.2 V and 27 C, slow is ss, 1.08 V, 0 C with wcs passives, and fast is
-ff, 1.32 V, 85 C with bcs passives.
+ff, 1.32 V, 85 C with bcs passives. On the extracted core the on-LO vector sits at -43 and
+-46 degrees at typical and slow but at -28 degrees at fast, so iq_balance misses there; it
+is listed in `signoff/pending`. Power at typical reads 378.9 uW, against 366.6 uW in an
+extracted run of the same drawn blocks before the keeper slice and the comparator change.
 
-The offset row (10 mismatch samples at typical, extracted blocks, same clean-clone run)
-read 1.5 to 3.5 LSB from mid-scale, from summed analog offsets of 1.31 to 2.94 LSB, against
-4 LSB. At slow and fast the offset misses (`doc/offset_corners.rst`, `offset_corners` and
-`comparator_offset_fast` in `signoff/pending`).
+The quiet and off-LO readings were also run at reltol 3e-4 at every corner (outside CI, same
+commit). All 12 codes match those at 3e-3, and the top-plate differences before the first
+decision agree within 0.21 mV.
 
-Block rows from the same clean-clone run. Benches that hold the wdac or a mixer simulated
-their extracted netlists (the first mixer drawing), the other blocks are schematics. The
-wdac_gain rows are also given on the schematics (`signoff sim` of `wdac_gain` on the
-committed cells), which is what the configuration now judges. Its 0.628 dB at slow misses
-and is listed in `signoff/pending`.
+The offset row (10 mismatch samples at typical) is in the block table below. At slow and
+fast, `make offset-corners` on samples 1 to 6 reads 2.5 to 3.5 LSB and 1.5 to 3.5 LSB
+(`doc/offset_corners.rst`).
+
+Block rows from the clean-clone run of `.ci/run` on commit a15817d, whose cells are those of
+5513e2f. Benches that hold the wdac or a mixer simulate their extracted netlists, and the
+other blocks are schematics. That run missed one row, cdac_first_error at fast (-0.505 LSB),
+because the comparator's larger input pair loads the top plates (137 fF in reset). The final
+commit narrows the pair from 120 to 100 um, and `signoff sim` of `cdac_settle` then reads
+the figures marked final. The other rows that hold the comparator were rerun with it:
+comparator_offset over 10 samples at typical and fast, comparator_decision at slow and
+comparator_kickback at fast (see the closing figures of `doc/failures.rst`). The readings and
+the offset bench were not rerun after that change.
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| wdac_gain_spread_500mhz | at most 0.5 dB | 1.25 (schematic 0.370) | 1.12 (schematic 0.628) | 2.56 (schematic 0.423) |
-| wdac_phase_spread_500mhz | at most 10 deg | 7.94 (schematic 1.05) | 3.9 (schematic 2.00) | 23.5 (schematic 0.958) |
-| wdac_gain_spread_1ghz | at most 0.5 dB | 1.34 (schematic 0.401) | 0.617 (schematic 0.402) | 5.16 (schematic 0.414) |
-| wdac_phase_spread_1ghz | at most 10 deg | 35.4 (schematic 2.31) | 5.37 (schematic 1.62) | 89.5 (schematic 1.13) |
-| if_drop | at most 0.44 V | 0.31 to 0.325 (1.08 to 1.32 V, 0 to 85 C) | 0.274 to 0.291 (1.08 to 1.32 V, 0 to 85 C) | 0.352 to 0.366 (1.08 to 1.32 V, 0 to 85 C) |
-| if_drop_250k | at most 0.44 V | 0.309 to 0.325 (1.08 to 1.32 V, 0 to 85 C) | 0.273 to 0.29 (1.08 to 1.32 V, 0 to 85 C) | 0.35 to 0.364 (1.08 to 1.32 V, 0 to 85 C) |
-| if_mirror_drain | at most 50 mV | 0.337 to 11 (1.08 to 1.32 V, 0 to 85 C) | 2.89 to 18.5 (1.08 to 1.32 V, 0 to 85 C) | 0.188 to 17.7 (1.08 to 1.32 V, 0 to 85 C) |
-| wdac_source_margin_m10 | at least 0 V | 0.251 | 0.0713 | 0.431 |
-| wdac_fold_margin_m10 | at least 0 V | 0.114 | 0.126 | 0.0989 |
-| wdac_source_margin_m5 | at least 0 V | 0.233 | 0.0547 | 0.413 |
-| wdac_fold_margin_m5 | at least 0 V | 0.0603 | 0.0693 | 0.0486 |
-| lo_duty | at most 2 % | 0.912 | 1.52 | 0.747 |
-| lo_skew | at most 15 ps | 6.83 | 9.1 | 6.38 |
-| lo_edge | at most 100 ps | 50.3 | 73.5 | 38.3 |
-| cdac_reset_if | at most 0.25 mV | 9.3e-04 | 0.0431 | 0.00443 |
-| cdac_reset_top | at most 0.25 mV | 7.2e-04 | 0.0428 | 1.8e-04 |
-| cdac_reset_plate | at most 0.25 mV | 0.00122 | 0.0573 | 0.00653 |
-| cdac_first_cm | at least 0.8 and at most 1.1 V | 0.918 | 0.814 | 1.03 |
-| cdac_first_error | at least -0.5 and at most 0.5 LSB | -0.271 | -0.234 | -0.323 |
+| offset | at most 4 LSB | 0.5 to 2.5 (10 samples) |  |  |
+| wdac_gain_spread_500mhz | at most 0.5 dB | 0.2 | 0.387 | 0.198 |
+| wdac_phase_spread_500mhz | at most 10 deg | 0.799 | 0.349 | 0.908 |
+| wdac_gain_spread_1ghz | at most 0.5 dB | 0.353 | 0.282 | 0.483 |
+| wdac_phase_spread_1ghz | at most 10 deg | 2.82 | 6.91 | 1.63 |
+| if_drop | at most 0.44 V | 0.318 to 0.334 (1.08 to 1.32 V, 0 to 85 C) | 0.281 to 0.299 (1.08 to 1.32 V, 0 to 85 C) | 0.361 to 0.375 (1.08 to 1.32 V, 0 to 85 C) |
+| if_drop_250k | at most 0.44 V | 0.317 to 0.334 (1.08 to 1.32 V, 0 to 85 C) | 0.281 to 0.298 (1.08 to 1.32 V, 0 to 85 C) | 0.36 to 0.374 (1.08 to 1.32 V, 0 to 85 C) |
+| if_mirror_drain | at most 50 mV | 1.02 to 12.9 (1.08 to 1.32 V, 0 to 85 C) | 0.592 to 23.2 (1.08 to 1.32 V, 0 to 85 C) | 0.63 to 16.1 (1.08 to 1.32 V, 0 to 85 C) |
+| wdac_source_margin_m10 | at least 0 V | 0.251 | 0.0712 | 0.431 |
+| wdac_fold_margin_m10 | at least 0 V | 0.113 | 0.125 | 0.0972 |
+| wdac_source_margin_m5 | at least 0 V | 0.233 | 0.0546 | 0.413 |
+| wdac_fold_margin_m5 | at least 0 V | 0.0592 | 0.0685 | 0.047 |
+| lo_duty | at most 2 % | 0.879 | 1.4 | 0.689 |
+| lo_skew | at most 15 ps | 5.36 | 7.25 | 4.28 |
+| lo_edge | at most 100 ps | 62.1 | 92 | 46.2 |
+| cdac_reset_if | at most 0.25 mV | 9.3e-04 | 0.0432 | 4.4e-03 |
+| cdac_reset_top | at most 0.25 mV | 7.6e-04 | 0.0429 | 3.9e-04 |
+| cdac_reset_plate | at most 0.25 mV | 1.2e-03 | 0.0575 | 6.5e-03 |
+| cdac_first_cm | at least 0.8 and at most 1.1 V | 0.928 | 0.822 | 1.04 |
+| cdac_first_error | at least -0.5 and at most 0.5 LSB | -0.433 (final -0.379) | -0.38 (final -0.331) | -0.505, missed (final -0.444) |
 | cdac_first_settle | at most 31.25 ns | 2.5 | 7.15 | 2.1 |
-| cdac_msb_settle | at most 15.6 ns | 6.85 | 10.1 | 5.1 |
-| cdac_mid_settle | at most 15.6 ns | 3.65 | 6.8 | 2.45 |
-| comparator_decision | at most 10 ns | 2.79 | 3.14 | 2.97 |
-| comparator_decision_cm_low | at most 10 ns | 3.64 | 4.18 | 3.59 |
-| comparator_decision_cm_high | at most 10 ns | 5.9 | 6.86 | 5.92 |
+| cdac_msb_settle | at most 15.6 ns | 6.8 | 10.1 | 5.1 |
+| cdac_mid_settle | at most 15.6 ns | 3.65 | 6.85 | 2.45 |
+| comparator_decision | at most 10 ns | 3 | 4.47 | 2.55 |
+| comparator_decision_cm_low | at most 10 ns | 3.16 | 4.4 | 2.73 |
+| comparator_decision_cm_high | at most 10 ns | 4.42 | 6.95 | 3.42 |
 | comparator_sign | at most 0 | 0 | 0 | 0 |
-| comparator_offset | at least -3.5 and at most 3.5 mV | -2.15 to 1.65 (10 samples) |  |  |
+| comparator_offset | at least -3.5 and at most 3.5 mV | -1.45 to 1.05 (10 samples) |  |  |
 | satdet_threshold_low | at least 0.545 V | 0.604 | 0.604 | 0.595 |
 | satdet_threshold_high | at most 0.66 V | 0.604 | 0.604 | 0.595 |
 | satdet_false_trip | at most 0 | 0 | 0 | 0 |
 | satdet_threshold_low_mismatch | at least 0.545 V | 0.589 to 0.623 (10 samples) |  |  |
 | satdet_threshold_high_mismatch | at most 0.66 V | 0.591 to 0.627 (10 samples) |  |  |
 | sat_recovery | at most 93.75 ns | 10.5 | 11.4 | 10.6 |
-| comparator_kickback | at most 0.25 LSB | 3.8e-05 | 5.0e-05 | 1.3e-04 |
+| comparator_kickback | at most 0.25 LSB | 6.3e-05 | 2.5e-05 | 3.7e-04 |
 
 The crossed corners of the specification's ranges are in `doc/crossings.rst`.
 
@@ -118,22 +127,19 @@ The crossed corners of the specification's ranges are in `doc/crossings.rst`.
 | DRC (PDK KLayout deck) | 0 errors | 0 errors |
 | LVS | matched | matched |
 | Area | 24,774 um² (523 by 47 um) | 2,844 um² (131 by 22 um) |
-| Extracted wiring capacitance | 1,534 fF | 257 fF |
-| Block rows, typ / slow / fast | wdac_feedthrough 0.004 / 0.033 / 0.133 slices (at most 0.5) | mixer_mirror_k 0.0500 / 0.0493 / 0.0508 (0.0475 to 0.0525), mixer_lag 41.0 / 55.5 / 40.0 deg (at most 60) |
+| Extracted wiring capacitance | 1,549 fF | 257 fF |
+| Block rows, typ / slow / fast | wdac_feedthrough 0.085 / 0.048 / 0.236 slices (at most 0.5) | mixer_mirror_k 0.0500 / 0.0493 / 0.0508 (0.0475 to 0.0525), mixer_lag 41.0 / 55.5 / 40.0 deg (at most 60) |
 
-`signoff run signoff/wdac.toml` and `signoff run signoff/mixer.toml` on the committed tree
-both end in SIGNOFF PASS, with the planted layout fault caught by LVS. The mixer was redrawn
-after the clean-clone run, with the quads beside their cascodes, and no whole-core reading
-has run on the redrawn mixer yet.
+`signoff run signoff/wdac.toml` and `signoff run signoff/mixer.toml` on commit 5513e2f
+both end in SIGNOFF PASS, with the planted layout fault caught by LVS.
 
 ## Drawn blocks
 
 The window DAC unit array and the mixer are drawn from the PDK's PCells by
 `layout/draw.py` (`make layout` writes `build/layout/wdac.gds` and `build/layout/mixer.gds`,
 and `make layout-png` the pictures below). `signoff/wdac.toml` and `signoff/mixer.toml`
-judge the drawn cells and their extracted netlists (capacitance only). The whole-core
-configuration simulates their schematics until a whole-core reading has run on the redrawn
-mixer (see Results).
+judge the drawn cells and their extracted netlists (capacitance only), and every reading
+and block bench of `signoff/sensor.toml` simulates the extracted netlists.
 
 - wdac: two rows of 16 slice positions facing a central FP/FN channel, 523 by 47 um. The
   slices turn on from the centre outwards on alternating sides, so a linear gradient moves
@@ -171,8 +177,8 @@ mixer (see Results).
 | `sat_recovery` | Both arrays and the detector after an overflowed reading: the time from RS_N falling to SAT low. |
 
 Every deck that resolves a comparator decision runs at reltol 1e-5. The whole-core
-readings run at 3e-3 to fit CI, so their last decisions carry a numerical uncertainty of
-about one LSB (see `doc/failures.rst`). The tolerance study of the readings is still open.
+readings run at 3e-3 to fit CI. Run again at 3e-4, the quiet and off-LO readings returned
+the same codes at every corner (see Results).
 
 ### Cost of a whole-core reading
 
