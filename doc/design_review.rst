@@ -207,5 +207,5 @@ Its findings, most serious first, with the fix and what covers each.
        ripple, tmax 100 ps, chgtol 1e-13), 22 CPU minutes on the schematic. The folded wdac
        extracts to 410 MOS rather than 499.
      - The CPU minutes of every bench and the wall time of the whole run, recorded with
-       each landing. The clean-clone run of commit 3aa95e6, with the extracted blocks in every
-       reading, took 75 minutes on 8 cores, 335 CPU minutes of them in the 12 readings.
+       each landing. The clean-clone run of commit a15817d, with the extracted blocks in every
+       reading, took 57 minutes on 8 cores, 303 CPU minutes of them in the 12 readings.

@@ -230,13 +230,26 @@ latch devices then reached the input divided by 2.3 rather than 6. A voltage sou
 with one gate at a time, without mismatch, gave these divisors, and the common mode moved
 them more than the temperature did.
 
-The latch is now fed by PMOS gated by PREP and PREN, which fire about |Vtp| below VDDA at any
-input common mode, with the input pair widened to 60 um2 a side and 100 fF of MIM on each
-preamplifier output to slow their fall. Over 10 samples the offset is -1.75 to +0.85 mV at
-fast, -1.55 to +1.25 mV at slow and -1.35 to +1.05 mV at typical (``signoff sim`` of
-``comparator_offset``, extracted wdac and mixer, about 0.9 mV sigma at every corner). The
-decision time at a 1.30 V common mode is 3.4, 7.0 and 4.4 ns at fast, slow and typical, and
-each decision draws 2.05 pC instead of 1.21 pC.
+The latch is now fed by PMOS gated by PREP and PREN, which fire about |Vtp| below VDDA at
+any input common mode, with the input pair widened to 60 um2 a side (later 50 um2, next
+entry) and 100 fF of MIM on each preamplifier output to slow their fall. Over 10 samples the
+offset is -1.75 to +0.85 mV at fast, -1.55 to +1.25 mV at slow and -1.35 to +1.05 mV at
+typical (``signoff sim`` of ``comparator_offset``, extracted wdac and mixer, about 0.9 mV
+sigma at every corner). The decision time at a 1.30 V common mode is 3.4, 7.0 and 4.4 ns at
+fast, slow and typical, and each decision draws 2.05 pC instead of 1.21 pC.
+
+Top-plate load of the wider comparator pair
+-------------------------------------------
+
+With the comparator's input pair at 120 um a side, ``cdac_first_error`` read -0.433, -0.380
+and -0.505 LSB at typical, slow and fast (clean-clone run of commit a15817d), against -0.23
+to -0.32 LSB with the earlier comparator. The pair's gate capacitance sits on the top plates
+(137 fF in reset against 70 fF), and it takes its share of the charge at the first step, so
+the top-plate difference fell short of the IF drop by about 0.9 percent against 0.6 percent
+before. The pair is now 100 um a side (50 um2), and the row reads -0.379, -0.331 and -0.444
+LSB (``signoff sim`` of ``cdac_settle``). Over 10 samples the comparator offset is then
+-1.55 to +1.15 mV at typical and -1.95 to +0.85 mV at fast, the decision at slow takes 4.4,
+4.4 and 6.6 ns at the three common modes, and the kickback at fast reads 3.3e-4 LSB.
 
 Dummy pair cut off at the window's peak
 ---------------------------------------

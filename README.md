@@ -38,7 +38,8 @@ the input pairs common mode.
 
 Every reading and block bench simulates the extracted netlists of the drawn wdac and mixer,
 and the other blocks as schematics. The extracted columns come from `signoff sim` of `sense`
-at each corner on commit 5513e2f, the cells of this release. The schematic columns come from
+at each corner on commit 5513e2f, whose comparator input pair is 120 um a side against the
+final 100 um (see below). The schematic columns come from
 `signoff sim` on commit 64e3325, with the wdac and mixer as schematics and their main wire
 loads estimated, before the keeper slice and the comparator's new latch, so they show the
 drawing's effect together with those two changes. No figure here comes from the model, which
@@ -77,7 +78,7 @@ because the comparator's larger input pair loads the top plates (137 fF in reset
 commit narrows the pair from 120 to 100 um, and `signoff sim` of `cdac_settle` then reads
 the figures marked final. The other rows that hold the comparator were rerun with it:
 comparator_offset over 10 samples at typical and fast, comparator_decision at slow and
-comparator_kickback at fast (see the closing figures of `doc/failures.rst`). The readings and
+comparator_kickback at fast (`doc/failures.rst`, top-plate load of the wider comparator pair). The readings and
 the offset bench were not rerun after that change.
 
 | Row | Limit | typ | slow | fast |
@@ -233,28 +234,27 @@ average of 7 to 10 on the 8 cores. The cheaper readings ran four side by side in
 
 ### CI time
 
-The clean-clone run of `.ci/run` on commit 3aa95e6 took 75 minutes on the 8 cores, with
-the extracted wdac and mixers in every reading and with four to five other ngspice runs of
-the same machine beside it for its first 45 minutes. CPU minutes by bench, read from the
-processes' CPU time every 5 s (processes that ended within the first 32 minutes were not
-sampled):
+The clean-clone run of `.ci/run` on commit a15817d took 57 minutes 22 seconds on the 8 cores
+(436.8 CPU minutes of user time), with the extracted wdac and mixers in every reading and no
+other simulation on the machine. CPU minutes by bench, read from the processes' CPU time
+every 5 s:
 
 | Bench | CPU minutes |
 |---|---|
-| `sense`, 12 readings | 335 (28 a reading) |
-| `offset`, 10 samples | 26 for the 15 of its 50 ngspice runs that were sampled |
-| `wdac_gain`, 3 corners | 27 |
-| `if_common_mode`, 3 corners of 9 supply and temperature points | 12 |
-| `comparator_offset`, 10 samples | 9 |
-| `comparator_kickback` | 7 |
-| `wdac_headroom` | 7 |
-| `cdac_settle` | 6 |
-| `lo_buffer` | 2 |
-| `comparator_decision`, `satdet_threshold`, `sat_recovery` | 1.3 |
-| `signoff/mixer.toml` and `signoff/wdac.toml` (DRC, LVS, extraction, rows, fault) | about 1.5 |
+| `sense`, 12 readings | 302.9 (25.2 a reading) |
+| `offset`, 10 samples | 65.2 (6.5 a sample) |
+| `wdac_gain`, 3 corners | 24.8 |
+| `if_common_mode`, 3 corners of 9 supply and temperature points | 8.9 |
+| `comparator_offset`, 10 samples | 7.7 |
+| `comparator_kickback` | 6.6 |
+| `wdac_headroom` | 6.5 |
+| `cdac_settle` | 6.0 |
+| `lo_buffer` | 2.4 |
+| `comparator_decision`, `satdet_threshold`, `sat_recovery` | 1.1 |
+| `signoff/mixer.toml` (DRC, LVS, extraction, rows) | under 1 |
 
-With the schematics in the readings, as the configuration now stands, a reading takes about
-23 CPU minutes instead of 28.
+That run ended in SIGNOFF FAIL on `cdac_first_error` at fast (see Results), so `make test`
+stopped before `signoff/wdac.toml`.
 
 ## Use
 
