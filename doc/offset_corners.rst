@@ -10,8 +10,8 @@ the returned code from 127.5, worst of I and Q and of both modes, with the compa
 mixer terms added in the sign that lowers the code.
 
 Samples run from the first, so a shorter run must still reach the worst samples at
-typical. There, samples 1, 6, 8 and 10 read 2.5 LSB, and samples 6 and 1 had the largest
-summed analog offset (1.98 and 1.95 LSB).
+typical. In the clean-clone CI run of commit a15817d (extracted wdac and mixer, schematic
+comparator), samples 1, 6, 8 and 10 read 2.5 LSB at typical, the most of the 10.
 
 Run
 ---
