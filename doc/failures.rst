@@ -257,14 +257,15 @@ Dummy pair cut off at the window's peak
 At code 31 every unit flows to its own pair, so the shared dummy pair carried no current and
 its source node SD, which holds every steering switch's drain and the dummy pair's well,
 was left floating. When the window fell from 31 to 30, the switched unit first had to recharge
-SD, and the IF common-mode current dipped by 16 percent (3.99 to 3.36 uA at slow) for 30 to
-40 ns. The offset bench's compressed half window scaled that dip 15.6 and 31 times, which
+SD, and the IF common-mode current dipped by 16 percent (3.99 to 3.36 uA at slow, the
+offset bench's decks run by hand on the extracted cells) for 30 to 40 ns. The offset bench's compressed half window scaled that dip 15.6 and 31 times, which
 took up to 1.3 LSB off its chopped mixer term, always with the sign of the unchopped term.
 With the extracted wdac, code 31 also stood apart in ``wdac_gain``, whose per-code spread at
 1 GHz read 0.49 dB at typical and 0.52 dB at fast against 0.5.
 
 The array's spare position now holds a keeper, a 32nd slice with its code on VSSA, so one
-unit always flows through the dummy pair. ``wdac_gain`` on the extracted wdac then reads
+unit always flows through the dummy pair. ``wdac_gain`` on the extracted wdac (``signoff
+sim``, commit 5513e2f) then reads
 0.35, 0.28 and 0.48 dB at 1 GHz and 0.20, 0.39 and 0.20 dB at 0.5 GHz at typical, slow and
 fast. The keeper's pair adds
 to the code-0 feedthrough, which reads 0.085, 0.048 and 0.236 slice equivalents at typical,
