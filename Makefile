@@ -3,7 +3,7 @@ CORNER ?= typ_1p20V_27C
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sense offset-slow offset-corners controller-smoke crossings test pytest lock clean layout layout-png
+.PHONY: all sense iq-angle offset-slow offset-corners controller-smoke crossings test pytest lock clean layout layout-png
 
 all: rtl
 
@@ -12,6 +12,19 @@ include rtl/rtl.mk
 # One reading set at one corner, I and Q codes printed
 sense: rtl
 	signoff sim signoff/sensor.toml sense --corner $(CORNER)
+
+# On-LO vector angle from the IF currents of both mixers, with the window at full code.
+# It takes the corner header and cells of a sense run at CORNER (make sense first).
+ANGLE_RUN = build/signoff/sensor.sim.sense/spec/sense/$(CORNER)
+TONE_PHASE ?= 93
+IREF ?= 10u
+iq-angle:
+	@test -f $(ANGLE_RUN)/cells.spice || { echo "iq-angle: $(ANGLE_RUN)/cells.spice is missing; run make sense CORNER=$(CORNER)"; exit 1; }
+	@mkdir -p build/iq_angle/$(CORNER)
+	cp $(ANGLE_RUN)/on_lo/.spiceinit build/iq_angle/$(CORNER)/
+	printf '* on-LO vector angle\n.include %s\n.include %s\n.param tone_phase=$(TONE_PHASE)\n.param iref=$(IREF)\n.include %s\n.end\n' \
+	  $(abspath $(ANGLE_RUN))/header.spice $(abspath $(ANGLE_RUN))/cells.spice $(CURDIR)/benches/iq_angle.sp > build/iq_angle/$(CORNER)/angle.sp
+	cd build/iq_angle/$(CORNER) && ngspice -b angle.sp > angle.log 2>&1; grep -E '^(i_na|q_na|angle_deg) = [-0-9]' angle.log || { echo "iq-angle: no result in angle.log"; exit 1; }
 
 # Offset with the 250 kHz mode and the LO at 1 GHz added, ten samples at typical
 offset-slow: rtl

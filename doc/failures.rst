@@ -325,3 +325,47 @@ rejection 31.13, 34.49 and 32.48 dB (``signoff sim`` of ``sense`` on commit 5513
 on-LO vector sits at -43 and -46 degrees at typical and slow, but at -28 degrees at fast,
 where ``iq_ratio`` reads 0.541 against 0.7. That row is listed in ``signoff/pending``.
 
+On-LO vector turns at the fast corner
+-------------------------------------
+
+``iq_ratio`` reads I and Q of one on-LO reading at a fixed RF phase, so it cannot tell a
+weak path from a vector that has turned. We ran the on-LO reading at fast with the RF phase
+at 48, 93, 138 and 183 degrees (``benches/sense_reading.sp`` by hand on the cells of commit
+435fa23). The top-plate vectors are 54.11 to 54.26 mV long, and they step by 44.8, 45.3
+and 90.1 degrees for RF steps of 45, 45 and 90 degrees. The two paths therefore have equal
+gain and stand in quadrature, and only the vector's angle moves with the corner (-43, -46
+and -28 degrees at typical, slow and fast). A fixed RF phase holds the ratio at 0.7 over
+20 degrees of turn, and the corners span 18.
+
+``make iq-angle`` reads the angle from the IF currents of both extracted mixers with the
+window at full code and the IF held 0.33 V under VDDA, in 30 ns. It reads 53.3, 56.2 and
+42.0 degrees from the I axis at typical, slow and fast, which follows the readings within
+4 degrees. Taking one condition of the fast corner at a time from typical, 85 C alone turns
+the vector by -6.9 degrees, 1.32 V by -2.0, ff by -2.2 and the bcs passives by -0.7. An AC
+run of the same path shows why. At a fixed bias current the folding diode and the mirror
+cascodes lose gm at 85 C, and the lag of FP behind RF grows from 42.2 to 46.7 degrees and
+that of the cascode source from 17.2 to 19.3. The LO buffers take 167, 258 and 120 ps from
+the bench LO to the quad gates at typical, slow and fast, which follows supply and process
+and not the bias. At slow the two delays grow together, while at fast only the LO speeds up.
+
+Two attempts beyond the drawn core did not bring fast within reach (the ``iq-angle`` deck
+at each corner):
+
+- The LO mux, NAND and inverter twice as wide and the mirror gate switches three times as
+  wide, scaled in a copy of the extracted mixer netlist. The angles became 48.9, 56.3 and
+  38.1 degrees, so fast moved 0.5 degrees towards typical and slow 4 degrees away.
+- IBIAS proportional to absolute temperature (9.1 uA at 0 C, 11.93 uA at 85 C, ``IREF``).
+  Slow read 54.6 and fast 47.4 degrees, still 5.9 degrees from typical, and the IF current
+  rises 19 percent at 85 C, which takes the worst common-mode drop from 0.375 V to about
+  0.45 V, past the 0.44 V that the margin allows.
+
+Holding the turn within 10 degrees needs an LO delay that follows C/gm of the folding node,
+for example a replica of that node in the LO path. That is a change of architecture with
+its own power, so ``iq_balance`` stays unmet at 0.541 and is listed. The check that finding
+8 asked for, a dead or weak path, is now ``iq_gain_balance``. ``sense`` runs a fifth
+reading with the RF phase 90 degrees on, and the row takes the smaller over the larger of
+the I and Q path gains, each the length of its codes in the two on-LO readings. It reads
+0.986, 0.987 and 0.968 at typical, slow and fast (fast from ``signoff sim`` of ``sense``,
+typical and slow from the reading run by hand at 183 degrees, all on the cells of commit
+435fa23).
+

@@ -114,15 +114,36 @@ def worst_offset_distance(comparator_lsb, mixer_lsb):
     return worst
 
 
-def iq_ratio(reading, quiet):
-    """Smaller over larger of |I| and |Q| of a tone vector; zero for a dead path."""
+def _check_codes(*readings):
     for name in ("code_i", "code_q"):
-        for source in (reading, quiet):
+        for source in readings:
             code = source.get(name)
             if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= FULL_CODE:
                 raise ValueError(f"{name} is not a code: {code!r}")
+
+
+def iq_ratio(reading, quiet):
+    """Smaller over larger of |I| and |Q| of a tone vector; zero for a dead path."""
+    _check_codes(reading, quiet)
     i, q = tone_vector(reading, quiet)
     larger = max(abs(i), abs(q))
     if larger == 0:
         raise ValueError("the reading equals the no-input reading")
     return min(abs(i), abs(q)) / larger
+
+
+def iq_gain_ratio(reading, turned, quiet):
+    """Smaller over larger of the I and Q path gains from two tones 90 degrees apart.
+
+    Each path's gain is the length of its two readings, so a turn of the vector with
+    the corner leaves it unchanged while a weak or dead path still shows.
+    """
+    _check_codes(reading, turned, quiet)
+    i, q = tone_vector(reading, quiet)
+    i_turned, q_turned = tone_vector(turned, quiet)
+    gain_i = math.hypot(i, i_turned)
+    gain_q = math.hypot(q, q_turned)
+    larger = max(gain_i, gain_q)
+    if larger == 0:
+        raise ValueError("both readings equal the no-input reading")
+    return min(gain_i, gain_q) / larger

@@ -16,20 +16,21 @@ TOPS = ["top_ip", "top_in", "top_qp", "top_qn"]
 RESULTS = BITS + ["valid_time", "ovf", "energy"] + TOPS
 
 # READINGS
-# name: (tone frequency or None, ripple on VDDA)
+# name: (tone frequency or None, ripple on VDDA, RF phase added to TONE_PHASE)
 READINGS = {
-    "quiet": (None, False),
-    "on_lo": (LO_FREQUENCY, False),
-    "off_lo": (LO_FREQUENCY + 2.5 * WINDOW_FREQUENCY, False),
-    "ripple": (None, True),
+    "quiet": (None, False, 0.0),
+    "on_lo": (LO_FREQUENCY, False, 0.0),
+    "on_lo_turned": (LO_FREQUENCY, False, 90.0),
+    "off_lo": (LO_FREQUENCY + 2.5 * WINDOW_FREQUENCY, False, 0.0),
+    "ripple": (None, True, 0.0),
 }
 
 
-def parameters(tone, ripple):
+def parameters(tone, ripple, turn=0.0):
     return {
         "tone": 0 if tone is None else 1,
         "tone_frequency": f"{LO_FREQUENCY if tone is None else tone:.9g}",
-        "tone_phase": f"{TONE_PHASE:g}",
+        "tone_phase": f"{TONE_PHASE + turn:g}",
         "tone_dbm": f"{TONE_DBM:g}",
         "ripple_vpp": f"{RIPPLE_VPP if ripple else 0.0:g}",
         "fw_sel": 0,
@@ -78,6 +79,7 @@ def report(values):
         f"ripple_lsb = {figures.ripple_lsb(ripple, quiet):.0f}",
         f"power_uw = {figures.mean_power_uw(on_lo['energy'], 0.0, period):.1f}",
         f"iq_ratio = {figures.iq_ratio(on_lo, quiet):.3f}",
+        f"iq_gain_ratio = {figures.iq_gain_ratio(on_lo, values['on_lo_turned'], quiet):.3f}",
     ]
     return lines
 
@@ -95,9 +97,9 @@ def main():
         print("sense: build/rtl/sensor_ctrl.vvp is missing; run make rtl", file=sys.stderr)
         return 2
     running = {}
-    for name, (tone, ripple) in READINGS.items():
+    for name, (tone, ripple, turn) in READINGS.items():
         folder = Path(work) / name
-        text = deck(root, header, netlist, name, parameters(tone, ripple))
+        text = deck(root, header, netlist, name, parameters(tone, ripple, turn))
         running[name] = (folder, *ngspice.start(text, folder))
     values = {}
     failed = []

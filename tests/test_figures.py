@@ -99,7 +99,9 @@ def test_sense_report_figures():
                  top_i=0.0006 + 0.056, top_q=0.0006 - 0.042)
     off_lo = dict(quiet, code_i=128, code_q=129, top_i=0.0006 + 0.0015, top_q=0.0006 - 0.001)
     ripple = dict(quiet, code_i=126, code_q=128)
-    lines = sense.report({"quiet": quiet, "on_lo": on_lo, "off_lo": off_lo, "ripple": ripple})
+    turned = dict(quiet, code_i=127 + 36, code_q=128 + 48)
+    lines = sense.report({"quiet": quiet, "on_lo": on_lo, "on_lo_turned": turned, "off_lo": off_lo,
+                          "ripple": ripple})
     figures_by_name = dict(line.split(" = ") for line in lines)
     assert float(figures_by_name["tone_lsb"]) == pytest.approx(60.0)
     assert float(figures_by_name["reject_db"]) == pytest.approx(10 * math.log10(3600 / 2), abs=0.01)
@@ -108,6 +110,8 @@ def test_sense_report_figures():
     assert int(figures_by_name["flags"]) == 0
     assert int(figures_by_name["code_i_on_lo"]) == 175
     assert float(figures_by_name["iq_ratio"]) == pytest.approx(0.75)
+    assert float(figures_by_name["iq_gain_ratio"]) == pytest.approx(1.0)
+    assert int(figures_by_name["code_q_on_lo_turned"]) == 176
 
 
 def test_iq_ratio_known_answer():
@@ -134,6 +138,43 @@ def test_iq_ratio_missing_input_fails():
         figures.iq_ratio(QUIET, QUIET)
 
 
+# I gain 50 and Q gain 25 at vector angles whose sine and cosine are 0.8 and 0.6
+def test_iq_gain_ratio_known_answer():
+    on_lo = reading(127 + 30, 129 + 20)
+    turned = reading(127 - 40, 129 + 15)
+    assert figures.iq_gain_ratio(on_lo, turned, QUIET) == pytest.approx(0.5)
+
+
+def test_iq_gain_ratio_ignores_the_turn():
+    # the same paths with the vector on the I axis, where iq_ratio reads zero
+    on_lo = reading(127 + 50, 129)
+    turned = reading(127, 129 + 25)
+    assert figures.iq_ratio(on_lo, QUIET) == 0.0
+    assert figures.iq_gain_ratio(on_lo, turned, QUIET) == pytest.approx(0.5)
+
+
+def test_iq_gain_ratio_both_orders():
+    on_lo = reading(127 + 20, 129 + 30)
+    turned = reading(127 + 15, 129 - 40)
+    assert figures.iq_gain_ratio(on_lo, turned, QUIET) == pytest.approx(0.5)
+    assert figures.iq_gain_ratio(turned, on_lo, QUIET) == pytest.approx(0.5)
+
+
+def test_iq_gain_ratio_dead_path_is_zero():
+    assert figures.iq_gain_ratio(reading(127 + 30, 129), reading(127 - 40, 129), QUIET) == 0.0
+    assert figures.iq_gain_ratio(reading(127, 129 + 20), reading(127, 129 + 15), QUIET) == 0.0
+
+
+def test_iq_gain_ratio_missing_or_garbled_input_fails():
+    with pytest.raises(ValueError):
+        figures.iq_gain_ratio(reading(160, 150), {"code_i": 130}, QUIET)
+    with pytest.raises(ValueError):
+        figures.iq_gain_ratio(QUIET, QUIET, QUIET)
+    for code in ("190", 190.5, None, -1, 256, True):
+        with pytest.raises(ValueError):
+            figures.iq_gain_ratio(reading(160, 150), reading(code, 150), QUIET)
+
+
 def test_iq_ratio_garbled_input_fails():
     for code in ("190", 190.5, float("nan"), None, -1, 256, True):
         with pytest.raises(ValueError):
@@ -157,6 +198,9 @@ def test_sense_run_deck_sets_the_reading_parameters():
              ("/run/header.spice", "/run/cells.spice", "/root/cells/sensor_core.sp", "/root/benches/sense_reading.sp")]
     assert order == sorted(order)
     assert lines.index(".param fw_sel=0") < order[-1]
+    turned = sense.parameters(sense.LO_FREQUENCY, False, 90.0)
+    assert float(turned["tone_phase"]) == pytest.approx(sense.TONE_PHASE + 90.0)
+    assert sense.READINGS["on_lo_turned"] == (sense.LO_FREQUENCY, False, 90.0)
     quiet = sense.parameters(None, False)
     assert quiet["tone"] == 0 and float(quiet["ripple_vpp"]) == 0.0
     assert float(sense.parameters(None, True)["ripple_vpp"]) == pytest.approx(0.02)

@@ -22,7 +22,7 @@ Radio Applications", IEEE TCAS-I, 2018, Sections II and IV).
 | Command | What it does |
 |---|---|
 | `make test` | Builds the controller and the layouts, runs the pytest tests of the measurement code, then `signoff run` on every configuration in `signoff/`. This is what CI runs. |
-| `make sense` | One reading set of the whole core (no input, on-LO tone, off-LO tone, supply ripple) at the typical corner, with the I and Q codes of each reading and the figures. |
+| `make sense` | One reading set of the whole core (no input, on-LO tone, the on-LO tone 90 degrees on, off-LO tone, supply ripple) at the typical corner, with the I and Q codes of each reading and the figures. |
 
 A slice that is off steers its 5 uA into one shared dummy pair, so the folding diodes,
 mirrors and quads carry the same current at every window code and only the number of
@@ -55,12 +55,19 @@ is not built yet.
 | supply_ripple: ripple_lsb | at most 2 LSB | 0 | 0 | 0 | 0 | 0 | 0 |
 | power: power_uw | at most 400 uW at typ | 339.4 | 289.8 (not judged) | 398.7 (not judged) | 378.9 | 321.3 (not judged) | 442.2 (not judged) |
 | iq_balance: iq_ratio | at least 0.7 | 0.955 | 0.82 | 0.738 | 0.946 | 0.974 | 0.541 (missed, listed) |
+| iq_gain_balance: iq_gain_ratio | at least 0.9 | not run | not run | not run | 0.986 | 0.987 | 0.968 |
 
 The codes are I/Q for no input, the on-LO tone, the off-LO tone and the ripple reading. The
 typical corner is 1.2 V and 27 C, slow is ss, 1.08 V, 0 C with wcs passives, and fast is
 ff, 1.32 V, 85 C with bcs passives. On the extracted core the on-LO vector sits at -43 and
--46 degrees at typical and slow but at -28 degrees at fast, so iq_balance misses there; it
-is listed in `signoff/pending`. Power at typical reads 378.9 uW, against 366.6 uW in an
+-46 degrees at typical and slow but at -28 degrees at fast, so iq_balance misses there. The
+I and Q paths are equal, and only the vector turns with the corner. The row stays unmet
+after three attempts and is listed in `signoff/pending` (`doc/failures.rst`, on-LO vector
+turns at the fast corner). iq_gain_balance takes the I and Q path gains from the on-LO
+reading and one with the RF phase 90 degrees on (codes 92/91, 89/91 and 106/91 at typical,
+slow and fast). Its fast figure comes from `signoff sim` of `sense` with that reading, and
+its typical and slow figures from the same reading run by hand, all on the cells of commit
+435fa23. Power at typical reads 378.9 uW, against 366.6 uW in an
 extracted run of the same drawn blocks before the keeper slice and the comparator change.
 
 The quiet and off-LO readings were also run at reltol 3e-4 at every corner (outside CI, same
@@ -163,7 +170,7 @@ and block bench of `signoff/sensor.toml` simulates the extracted netlists.
 
 | Bench | What it runs |
 |---|---|
-| `sense` | Four whole-core readings side by side, each a one-thread ngspice process with the controller in d_cosim: no input, a -10 dBm tone on a 500 MHz LO at an RF phase of 93 degrees, the same tone at LO + 2.5 f_w, and no input with 20 mVpp square ripple at the SAR clock on VDDA, all at f_w = 500 kHz. A reading is the deck `benches/sense_reading.sp`, which a short run deck includes after the corner header, the cells, `cells/sensor_core.sp` and its `.param` lines (`tone`, `tone_frequency`, `tone_phase`, `tone_dbm`, `ripple_vpp`, `fw_sel`). The run decks stay in `build/signoff/sensor.sim.sense/spec/sense/CORNER/NAME/reading.sp`, and one reading is rerun by hand with `ngspice -b reading.sp` in that folder, after editing its `.param` lines if needed. It prints the codes of each reading, `tone_lsb`, `flags`, `reject_db`, `reject_analog_db` (from the top-plate voltages before the first decision, a diagnostic), `ripple_lsb`, `power_uw` (VDDA over the 79-clock cycle ending at VALID) and `iq_ratio` (the smaller over the larger of I and Q of the on-LO reading less the no-input codes). |
+| `sense` | Five whole-core readings side by side, each a one-thread ngspice process with the controller in d_cosim: no input, a -10 dBm tone on a 500 MHz LO at an RF phase of 93 degrees, the same tone at 183 degrees, the same tone at LO + 2.5 f_w, and no input with 20 mVpp square ripple at the SAR clock on VDDA, all at f_w = 500 kHz. A reading is the deck `benches/sense_reading.sp`, which a short run deck includes after the corner header, the cells, `cells/sensor_core.sp` and its `.param` lines (`tone`, `tone_frequency`, `tone_phase`, `tone_dbm`, `ripple_vpp`, `fw_sel`). The run decks stay in `build/signoff/sensor.sim.sense/spec/sense/CORNER/NAME/reading.sp`, and one reading is rerun by hand with `ngspice -b reading.sp` in that folder, after editing its `.param` lines if needed. It prints the codes of each reading, `tone_lsb`, `flags`, `reject_db`, `reject_analog_db` (from the top-plate voltages before the first decision, a diagnostic), `ripple_lsb`, `power_uw` (VDDA over the 79-clock cycle ending at VALID), `iq_ratio` (the smaller over the larger of I and Q of the on-LO reading less the no-input codes) and `iq_gain_ratio` (the smaller over the larger of the I and Q path gains, each the length of its codes in the two on-LO readings less the no-input codes). |
 | `offset` | Per mismatch sample: one mixer integrating onto its array for a whole window with the LO static, which gives the corner's IF current, side capacitance and IF levels, then both comparators on a slow ramp at the top plates' conversion common mode, then wdac, both mixers and their arrays over a window with the LO running and no input. The window is compressed in time: each half is run at the mean IF level of that half, 16 steps of 4 ns through the Hann table, and its charge is scaled to the real half window. The pumped charge per LO cycle does not depend on the code because the bias is constant. It prints the code distance from 127.5 (worst of I and Q), the summed analog offset, the terms, and the mixer term with CHOP held low. |
 | `if_common_mode` | Bias, wdac_rf, wdac at code 0, both mixers with the LO held in one phase, their arrays and the detector: a 2 us window in the 500 kHz mode and a 4 us window in the 250 kHz mode. It prints the IF current, SP - FP, the distance of the k mirror drains from FP and the common-mode drop, at 1.08, 1.2 and 1.32 V and at 0, 27 and 85 C at every corner. |
 | `wdac_gain` | wdac, both mixers and their arrays at codes 0, 1, 2, 4, 8, 16 and 31 with a tone on a 0.5 and a 1.0 GHz LO, gain and phase per slice against code 31. |
@@ -262,6 +269,7 @@ stopped before `signoff/wdac.toml`.
 |---|---|
 | `make test` | The controller, the layouts and the pytest tests, then `signoff run` on every configuration in `signoff/`. This is what CI runs. |
 | `make sense` | One reading set of the whole core at the typical corner (`CORNER=` picks another). |
+| `make iq-angle` | The on-LO vector angle from the IF currents of both mixers, with the window at full code, in 30 ns (`benches/iq_angle.sp`). It uses the header and cells of a `make sense` run at the same `CORNER`; `TONE_PHASE=` and `IREF=` set the RF phase and the bias current. |
 | `make layout`, `make layout-png` | The GDS of wdac and mixer under `build/layout/`, and their pictures in `doc/`. |
 | `make crossings` | The shortest bench of each block at the crossed corners (`doc/crossings.rst`), outside CI. |
 | `make offset-corners` | The offset bench at the slow and fast corners with the 250 kHz mode added, on the first `OFFSET_SAMPLES` samples (10 unless set). |
