@@ -63,6 +63,10 @@ are crossed.
 Results
 -------
 
+The table is from ``make -j2 crossings`` on commit 80a0452 (the cells of 435fa23: keeper
+slice, PMOS-fed comparator latch with a 100 um input pair, bias cascode, extracted wdac and
+mixers). The satdet rows take 10 mismatch samples at each crossing.
+
 .. list-table::
    :header-rows: 1
    :widths: 20 25 35 20
@@ -73,41 +77,58 @@ Results
      - Result
    * - ``satdet_threshold``
      - schematic
-     - threshold 0.519 V at ss_1p08V_0C_rc_bcs, 0.700 V at ff_1p32V_85C_rc_wcs, 0.540 V
-       at ff_1p08V_0C (rows 0.545 to 0.66 V); no false trip at 0.5 V anywhere
-     - 3 crossings miss, listed as ``satdet_crossed``
+     - threshold 0.517 V at ss_1p08V_0C_rc_bcs, 0.700 V at ff_1p32V_85C_rc_wcs, 0.540 V
+       at ff_1p08V_0C (rows 0.545 to 0.66 V); over mismatch 0.503 to 0.721 V; no false
+       trip at 0.5 V anywhere
+     - misses at 5 crossings, listed as ``satdet_crossed``
    * - ``wdac_headroom``
-     - extracted wdac (folded) and mixers, before the bias cascode
-     - unit source 0.074 V and folding node 0.026 V above VDSAT at -5 dBm
-       (ss_1p08V_85C and ss_1p08V_0C_rc_bcs); rerun at those two crossings with the bias
-       cascode, 0.033 V and 0.052 V
+     - extracted wdac and mixers
+     - unit source 0.033 V and folding node 0.043 V above VDSAT at -5 dBm
+       (ss_1p08V_85C and ff_1p08V_85C)
      - met
    * - ``lo_buffer``
      - extracted mixer
-     - 76 ps edge at ss_1p08V_85C, 1.53 % duty error at ss_1p08V_0C_rc_bcs, 12 ps skew
-       at fs_1p08V_0C
+     - 95 ps edge at ss_1p08V_85C (100 ps row), 1.69 % duty error and 12.8 ps skew at
+       fs_1p08V_0C
      - met
    * - ``comparator_decision``
      - schematic
-     - 9.71 ns at a 1.30 V common mode at ss_1p08V_85C (10 ns row), no wrong decision
+     - 5.07 ns at 0.5 LSB and 7.5 ns at the high common mode at ss_1p08V_85C (10 ns row), no
+       wrong decision
      - met
+   * - ``cdac_settle``
+     - schematic cdac and comparator, extracted wdac and mixer
+     - first-step error -0.547, -0.544 and -0.529 LSB at ff_1p08V_0C, ff_1p08V_85C and
+       ss_1p08V_0C_rc_bcs (row within 0.5 LSB); settling at most 10.9 ns (15.6 ns row), reset
+       residue at most 0.10 mV
+     - misses at 3 crossings, listed as ``cdac_crossed``
    * - ``if_common_mode``
-     - extracted wdac (folded) and mixers, before the bias cascode
-     - drop 0.367 V at tt_1p32V_27C_rc_bcs, mirror drains 17.6 mV from FP
+     - extracted wdac and mixers
+     - drop 0.370 V at tt_1p32V_27C_rc_bcs, mirror drains 24.0 mV from FP at
+       ss_1p08V_0C_rc_bcs
      - met
 
 The satdet threshold is 10 uA from the bench through an rppd resistor, so it follows the
 resistor corner. At the locked corners the transistor and resistor corners pull it in
 opposite directions and it stays at 0.595 to 0.604 V. Crossed, they add up. At the low
-crossing the common-mode drop was 0.349 V at worst, so the drop plus 0.075 V of full-scale
-signal stays 95 mV under the threshold and no reading trips early. At the high crossing
-SAT trips 40 mV late, which lets a saturated node fall further before OVF stops the
-integration. A threshold that does not depend on the absolute rppd value needs a
+crossing (ss_1p08V_0C_rc_bcs) the common-mode drop is at most 0.365 V over 1.08 to 1.32 V
+and 0 to 85 C, so the drop plus 0.075 V of full-scale signal stays 63 mV under the lowest
+mismatch sample's threshold (0.503 V) and no reading trips early. At
+the high crossing SAT trips 40 mV late, which lets a saturated node fall further before OVF
+stops the integration. A threshold that does not depend on the absolute rppd value needs a
 reference that the block does not have, so this stays open.
 
-The 1.30 V common mode of ``comparator_decision`` lies above VDDA at 1.08 V and does not
-occur in the core there (the top plates convert at the drop plus VDDA/2), so the 9.7 ns
-is a bench bound, not a core figure.
+The first-step error of ``cdac_settle`` is the top-plate difference after the first step
+against charge conservation, on a step of about 55 LSB. It is negative at every crossing
+and largest at 1.08 V, where the top plates convert near 0.86 to 0.90 V, and with bcs MIM,
+where the array is smaller. Both point at the gate capacitance of the comparator's input
+pair on the top plates, which grew when the pair went to 100 um, but no run separated it
+from the other charge on the top plates. The locked corners read -0.379, -0.331 and -0.444
+LSB. The three crossings are listed. A narrower pair would raise the comparator offset,
+whose margin at slow is 0.5 LSB.
 
-Not run at the crossings: ``cdac_settle`` (its corner-dependent bench came after the
-crossing runs) and every whole-core reading.
+The 1.30 V common mode of ``comparator_decision`` lies above VDDA at 1.08 V and does not
+occur in the core there (the top plates convert at the drop plus VDDA/2), so that figure is
+a bench bound, not a core figure.
+
+No whole-core reading was run at the crossings.

@@ -126,7 +126,9 @@ the offset bench were not rerun after that change.
 | sat_recovery | at most 93.75 ns | 10.5 | 11.4 | 10.6 |
 | comparator_kickback | at most 0.25 LSB | 6.3e-05 | 2.5e-05 | 3.7e-04 |
 
-The crossed corners of the specification's ranges are in `doc/crossings.rst`.
+The crossed corners of the specification's ranges are in `doc/crossings.rst`. There the satdet
+threshold leaves its rows at five crossings and the first-step error of `cdac_settle` at
+three, all at 1.08 V or with the passives crossed. Both are listed in `signoff/pending`.
 
 ### Drawn blocks
 
