@@ -80,7 +80,7 @@ mixers). The satdet rows take 10 mismatch samples at each crossing.
      - threshold 0.517 V at ss_1p08V_0C_rc_bcs, 0.700 V at ff_1p32V_85C_rc_wcs, 0.540 V
        at ff_1p08V_0C (rows 0.545 to 0.66 V); over mismatch 0.503 to 0.721 V; no false
        trip at 0.5 V anywhere
-     - misses at 5 crossings, listed as ``satdet_crossed``
+     - misses at 6 crossings, counting mismatch samples, listed as ``satdet_crossed``
    * - ``wdac_headroom``
      - extracted wdac and mixers
      - unit source 0.033 V and folding node 0.043 V above VDSAT at -5 dBm

@@ -127,8 +127,8 @@ the offset bench were not rerun after that change.
 | comparator_kickback | at most 0.25 LSB | 6.3e-05 | 2.5e-05 | 3.7e-04 |
 
 The crossed corners of the specification's ranges are in `doc/crossings.rst`. There the satdet
-threshold leaves its rows at five crossings and the first-step error of `cdac_settle` at
-three, all at 1.08 V or with the passives crossed. Both are listed in `signoff/pending`.
+threshold leaves its rows at six crossings, counting mismatch samples, and the first-step
+error of `cdac_settle` at three, all at 1.08 V. Both are listed in `signoff/pending`.
 
 ### Drawn blocks
 
