@@ -342,9 +342,9 @@ window at full code and the IF held 0.33 V under VDDA, in 30 ns. It reads 53.3, 
 42.0 degrees from the I axis at typical, slow and fast, which follows the readings within
 4 degrees. Taking one condition of the fast corner at a time from typical, 85 C alone turns
 the vector by -6.9 degrees, 1.32 V by -2.0, ff by -2.2 and the bcs passives by -0.7. An AC
-run of the same path shows why. At a fixed bias current the folding diode and the mirror
+run of the same path with the LO held, not kept in the project, shows why. At a fixed bias current the folding diode and the mirror
 cascodes lose gm at 85 C, and the lag of FP behind RF grows from 42.2 to 46.7 degrees and
-that of the cascode source from 17.2 to 19.3. The LO buffers take 167, 258 and 120 ps from
+that of the cascode source from 17.2 to 19.3. In a transient of the LO path, also not kept, the LO buffers take 167, 258 and 120 ps from
 the bench LO to the quad gates at typical, slow and fast, which follows supply and process
 and not the bias. At slow the two delays grow together, while at fast only the LO speeds up.
 
@@ -353,7 +353,7 @@ at each corner):
 
 - The LO mux, NAND and inverter twice as wide and the mirror gate switches three times as
   wide, scaled in a copy of the extracted mixer netlist. The angles became 48.9, 56.3 and
-  38.1 degrees, so fast moved 0.5 degrees towards typical and slow 4 degrees away.
+  38.1 degrees, so fast moved 0.5 degrees towards typical and slow 4.5 degrees away.
 - IBIAS proportional to absolute temperature (9.1 uA at 0 C, 11.93 uA at 85 C, ``IREF``).
   Slow read 54.6 and fast 47.4 degrees, still 5.9 degrees from typical, and the IF current
   rises 19 percent at 85 C, which takes the worst common-mode drop from 0.375 V to about
@@ -361,8 +361,8 @@ at each corner):
 
 Holding the turn within 10 degrees needs an LO delay that follows C/gm of the folding node,
 for example a replica of that node in the LO path. That is a change of architecture with
-its own power, so ``iq_balance`` stays unmet at 0.541 and is listed. The check that finding
-8 asked for, a dead or weak path, is now ``iq_gain_balance``. ``sense`` runs a fifth
+its own power, so ``iq_balance`` stays unmet at 0.541 and is listed. The design review's check
+for a dead or weak path is now ``iq_gain_balance``. ``sense`` runs a fifth
 reading with the RF phase 90 degrees on, and the row takes the smaller over the larger of
 the I and Q path gains, each the length of its codes in the two on-LO readings. It reads
 0.986, 0.987 and 0.968 at typical, slow and fast (fast from ``signoff sim`` of ``sense``,
