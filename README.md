@@ -37,9 +37,8 @@ the input pairs common mode.
 ## Results
 
 Every reading and block bench simulates the extracted netlists of the drawn wdac and mixer,
-and the other blocks as schematics. The extracted columns come from `signoff sim` of `sense`
-at each corner on commit 5513e2f, whose comparator input pair is 120 um a side against the
-final 100 um (see below). The schematic columns come from
+and the other blocks as schematics. The extracted columns come from the clean-clone run of
+`.ci/run` on commit 4e06ac7 (see CI time below). The schematic columns come from
 `signoff sim` on commit 64e3325, with the wdac and mixer as schematics and their main wire
 loads estimated, before the keeper slice and the comparator's new latch, so they show the
 drawing's effect together with those two changes. No figure here comes from the model, which
@@ -53,7 +52,7 @@ is not built yet.
 | rejection: reject_db | at least 26 dB | 35.68 | 30.19 | 34.35 | 31.13 | 34.49 | 32.48 |
 | reject_analog_db (diagnostic) |  | 32.74 | 32.52 | 32.93 | 33.04 | 32.48 | 33.46 |
 | supply_ripple: ripple_lsb | at most 2 LSB | 0 | 0 | 0 | 0 | 0 | 0 |
-| power: power_uw | at most 400 uW at typ | 339.4 | 289.8 (not judged) | 398.7 (not judged) | 378.9 | 321.3 (not judged) | 442.2 (not judged) |
+| power: power_uw | at most 400 uW at typ | 339.4 | 289.8 (not judged) | 398.7 (not judged) | 377.5 | 320.3 (not judged) | 440.2 (not judged) |
 | iq_balance: iq_ratio | at least 0.7 | 0.955 | 0.82 | 0.738 | 0.946 | 0.974 | 0.541 (missed, listed) |
 | iq_gain_balance: iq_gain_ratio | at least 0.9 | not run | not run | not run | 0.986 | 0.987 | 0.968 |
 
@@ -65,32 +64,23 @@ I and Q paths are equal, and only the vector turns with the corner. The row stay
 after three attempts and is listed in `signoff/pending` (`doc/failures.rst`, on-LO vector
 turns at the fast corner). iq_gain_balance takes the I and Q path gains from the on-LO
 reading and one with the RF phase 90 degrees on (codes 92/91, 89/91 and 106/91 at typical,
-slow and fast). Its fast figure comes from `signoff sim` of `sense` with that reading, and
-its typical and slow figures from the same reading run by hand, all on the cells of commit
-435fa23. Power at typical reads 378.9 uW, against 366.6 uW in an
-extracted run of the same drawn blocks before the keeper slice and the comparator change.
+slow and fast). Power at typical reads 377.5 uW, against 366.6 uW in an extracted run of the
+same drawn blocks before the keeper slice and the comparator change.
 
-The quiet and off-LO readings were also run at reltol 3e-4 at every corner (outside CI, same
-commit). All 12 codes match those at 3e-3, and the top-plate differences before the first
-decision agree within 0.21 mV.
+The quiet and off-LO readings were also run at reltol 3e-4 at every corner (outside CI, on
+commit 5513e2f, whose readings gave the same codes). All 12 codes match those at 3e-3, and
+the top-plate differences before the first decision agree within 0.21 mV.
 
 The offset row (10 mismatch samples at typical) is in the block table below. At slow and
 fast, `make offset-corners` on samples 1 to 6 reads 2.5 to 3.5 LSB and 1.5 to 3.5 LSB
 (`doc/offset_corners.rst`).
 
-Block rows from the clean-clone run of `.ci/run` on commit a15817d, whose cells are those of
-5513e2f. Benches that hold the wdac or a mixer simulate their extracted netlists, and the
-other blocks are schematics. That run missed one row, cdac_first_error at fast (-0.505 LSB),
-because the comparator's larger input pair loads the top plates (137 fF in reset). The final
-commit narrows the pair from 120 to 100 um, and `signoff sim` of `cdac_settle` then reads
-the figures marked final. The other rows that hold the comparator were rerun with it:
-comparator_offset over 10 samples at typical and fast, comparator_decision at slow and
-comparator_kickback at fast (`doc/failures.rst`, top-plate load of the wider comparator pair). The readings and
-the offset bench were not rerun after that change.
+Block rows from the same clean-clone run of commit 4e06ac7. Benches that hold the wdac or a
+mixer simulate their extracted netlists, and the other blocks are schematics.
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| offset | at most 4 LSB | 0.5 to 2.5 (10 samples) |  |  |
+| offset | at most 4 LSB | 0.5 to 3.5 (10 samples) |  |  |
 | wdac_gain_spread_500mhz | at most 0.5 dB | 0.2 | 0.387 | 0.198 |
 | wdac_phase_spread_500mhz | at most 10 deg | 0.799 | 0.349 | 0.908 |
 | wdac_gain_spread_1ghz | at most 0.5 dB | 0.353 | 0.282 | 0.483 |
@@ -106,25 +96,25 @@ the offset bench were not rerun after that change.
 | lo_skew | at most 15 ps | 5.36 | 7.25 | 4.28 |
 | lo_edge | at most 100 ps | 62.1 | 92 | 46.2 |
 | cdac_reset_if | at most 0.25 mV | 9.3e-04 | 0.0432 | 4.4e-03 |
-| cdac_reset_top | at most 0.25 mV | 7.6e-04 | 0.0429 | 3.9e-04 |
-| cdac_reset_plate | at most 0.25 mV | 1.2e-03 | 0.0575 | 6.5e-03 |
-| cdac_first_cm | at least 0.8 and at most 1.1 V | 0.928 | 0.822 | 1.04 |
-| cdac_first_error | at least -0.5 and at most 0.5 LSB | -0.433 (final -0.379) | -0.38 (final -0.331) | -0.505, missed (final -0.444) |
+| cdac_reset_top | at most 0.25 mV | 7.7e-04 | 0.0429 | 3.1e-04 |
+| cdac_reset_plate | at most 0.25 mV | 1.2e-03 | 0.0574 | 6.5e-03 |
+| cdac_first_cm | at least 0.8 and at most 1.1 V | 0.927 | 0.822 | 1.04 |
+| cdac_first_error | at least -0.5 and at most 0.5 LSB | -0.379 | -0.331 | -0.444 |
 | cdac_first_settle | at most 31.25 ns | 2.5 | 7.15 | 2.1 |
 | cdac_msb_settle | at most 15.6 ns | 6.8 | 10.1 | 5.1 |
 | cdac_mid_settle | at most 15.6 ns | 3.65 | 6.85 | 2.45 |
-| comparator_decision | at most 10 ns | 3 | 4.47 | 2.55 |
-| comparator_decision_cm_low | at most 10 ns | 3.16 | 4.4 | 2.73 |
-| comparator_decision_cm_high | at most 10 ns | 4.42 | 6.95 | 3.42 |
+| comparator_decision | at most 10 ns | 2.95 | 4.37 | 2.51 |
+| comparator_decision_cm_low | at most 10 ns | 3.13 | 4.35 | 2.7 |
+| comparator_decision_cm_high | at most 10 ns | 4.22 | 6.61 | 3.3 |
 | comparator_sign | at most 0 | 0 | 0 | 0 |
-| comparator_offset | at least -3.5 and at most 3.5 mV | -1.45 to 1.05 (10 samples) |  |  |
+| comparator_offset | at least -3.5 and at most 3.5 mV | -1.55 to 1.15 (10 samples) |  |  |
 | satdet_threshold_low | at least 0.545 V | 0.604 | 0.604 | 0.595 |
 | satdet_threshold_high | at most 0.66 V | 0.604 | 0.604 | 0.595 |
 | satdet_false_trip | at most 0 | 0 | 0 | 0 |
 | satdet_threshold_low_mismatch | at least 0.545 V | 0.589 to 0.623 (10 samples) |  |  |
 | satdet_threshold_high_mismatch | at most 0.66 V | 0.591 to 0.627 (10 samples) |  |  |
 | sat_recovery | at most 93.75 ns | 10.5 | 11.4 | 10.6 |
-| comparator_kickback | at most 0.25 LSB | 6.3e-05 | 2.5e-05 | 3.7e-04 |
+| comparator_kickback | at most 0.25 LSB | 5.4e-05 | 1.9e-05 | 3.3e-04 |
 
 The crossed corners of the specification's ranges are in `doc/crossings.rst`. There the satdet
 threshold leaves its rows at six crossings, counting mismatch samples, and the first-step
@@ -140,8 +130,9 @@ error of `cdac_settle` at three, all at 1.08 V. Both are listed in `signoff/pend
 | Extracted wiring capacitance | 1,549 fF | 257 fF |
 | Block rows, typ / slow / fast | wdac_feedthrough 0.085 / 0.048 / 0.236 slices (at most 0.5) | mixer_mirror_k 0.0500 / 0.0493 / 0.0508 (0.0475 to 0.0525), mixer_lag 41.0 / 55.5 / 40.0 deg (at most 60) |
 
-`signoff run signoff/wdac.toml` and `signoff run signoff/mixer.toml` on commit 5513e2f
-both end in SIGNOFF PASS, with the planted layout fault caught by LVS.
+`signoff run signoff/wdac.toml` and `signoff run signoff/mixer.toml` end in SIGNOFF PASS on
+commit 5513e2f and in the clean-clone run of commit 4e06ac7, with the planted layout fault
+caught by LVS.
 
 ## Drawn blocks
 
@@ -243,27 +234,30 @@ average of 7 to 10 on the 8 cores. The cheaper readings ran four side by side in
 
 ### CI time
 
-The clean-clone run of `.ci/run` on commit a15817d took 57 minutes 22 seconds on the 8 cores
-(436.8 CPU minutes of user time), with the extracted wdac and mixers in every reading and no
-other simulation on the machine. CPU minutes by bench, read from the processes' CPU time
-every 5 s:
+The clean-clone run of `.ci/run` on commit 4e06ac7 took 70 minutes 14 seconds on the 8 cores
+(535.2 CPU minutes of user time), with the extracted wdac and mixers in every reading and no
+other simulation on the machine. It ended in SIGNOFF PASS for `signoff/mixer.toml` and
+`signoff/wdac.toml`, and in SIGNOFF OPEN for `signoff/sensor.toml`, whose one failing row,
+iq_balance at fast, is listed. Its figures equal those in the tables above, except power at
+typical, which read 377.5 uW. CPU minutes by bench, read from the processes' CPU time every
+5 s:
 
 | Bench | CPU minutes |
 |---|---|
-| `sense`, 12 readings | 302.9 (25.2 a reading) |
-| `offset`, 10 samples | 65.2 (6.5 a sample) |
-| `wdac_gain`, 3 corners | 24.8 |
-| `if_common_mode`, 3 corners of 9 supply and temperature points | 8.9 |
-| `comparator_offset`, 10 samples | 7.7 |
-| `comparator_kickback` | 6.6 |
-| `wdac_headroom` | 6.5 |
-| `cdac_settle` | 6.0 |
-| `lo_buffer` | 2.4 |
+| `sense`, 15 readings | 396.4 (26.4 a reading) |
+| `offset`, 10 samples | 70.5 (7.1 a sample) |
+| `wdac_gain`, 3 corners | 25.2 |
+| `if_common_mode`, 3 corners of 9 supply and temperature points | 8.3 |
+| `comparator_offset`, 10 samples | 7.1 |
+| `wdac_headroom` | 6.8 |
+| `cdac_settle` | 6.2 |
+| `comparator_kickback` | 5.5 |
+| `lo_buffer` | 2.5 |
 | `comparator_decision`, `satdet_threshold`, `sat_recovery` | 1.1 |
-| `signoff/mixer.toml` (DRC, LVS, extraction, rows) | under 1 |
+| `signoff/mixer.toml` and `signoff/wdac.toml` (DRC, LVS, extraction, rows) | under 1 |
 
-That run ended in SIGNOFF FAIL on `cdac_first_error` at fast (see Results), so `make test`
-stopped before `signoff/wdac.toml`.
+The fifth reading of `sense` added about 80 CPU minutes and 10 minutes of wall time against
+the run of commit 921ffca (63 minutes 40 seconds).
 
 ## Use
 
