@@ -256,7 +256,7 @@ typical, which read 377.5 uW. CPU minutes by bench, read from the processes' CPU
 | `comparator_decision`, `satdet_threshold`, `sat_recovery` | 1.1 |
 | `signoff/mixer.toml` and `signoff/wdac.toml` (DRC, LVS, extraction, rows) | under 1 |
 
-The fifth reading of `sense` added about 80 CPU minutes and 10 minutes of wall time against
+The fifth reading of `sense` added about 80 CPU minutes and 7 minutes of wall time against
 the run of commit 921ffca (63 minutes 40 seconds).
 
 ## Use
