@@ -66,8 +66,9 @@ the circuit or the sequence and a bench or test that covers it. Rows marked open
        needed. The signed-off ``offset`` row runs the 500 kHz mode; the 250 kHz mode is
        ``make offset-slow`` because it triples the bench time. At the slow and fast
        corners, on the cells with the cascoded k mirror, ``make offset-corners`` left a
-       chopped term of up to 5.9 LSB in the 250 kHz mode (samples 1 to 6), which is open
-       (``offset_corners``).
+       chopped term of up to 5.9 LSB in the 250 kHz mode (samples 1 to 6). With the keeper
+       slice the chopped term is within 2.1 LSB, but over all 10 samples fast sample 8 reads
+       4.5 LSB with the final comparator pair, which is open (``offset_corners``).
      - ``offset`` (500 kHz mode, 10 samples) and ``make offset-slow`` (both modes).
 
 Found while building

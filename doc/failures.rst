@@ -251,6 +251,13 @@ LSB (``signoff sim`` of ``cdac_settle``). Over 10 samples the comparator offset 
 -1.55 to +1.15 mV at typical and -1.95 to +0.85 mV at fast, the decision at slow takes 4.4,
 4.4 and 6.6 ns at the three common modes, and the kickback at fast reads 3.3e-4 LSB.
 
+The narrower pair gives some offset back. Over all 10 samples at slow and fast (``make
+offset-corners`` on commit e3e8e5f) the comparator term reaches 2.6 LSB, and fast sample 8
+reads 4.5 LSB against the 4 LSB limit, with 3.508 LSB summed analog. At the three crossings
+at 1.08 V, ``cdac_first_error`` still reads -0.53 to -0.55 LSB (``doc/crossings.rst``). The
+pair's width now sits between the two rows, and both cases are listed in
+``signoff/pending``.
+
 Dummy pair cut off at the window's peak
 ---------------------------------------
 
@@ -295,8 +302,10 @@ current that comes with the running LO. The part that did not scale came from th
 pair's cut-off at code 31 (entry above). The rest of the chopped term, up to about 1 LSB,
 is left because the two halves integrate at different IF levels (1.006 and 0.859 V at slow),
 and the offset current of the running LO depends on that level. With the keeper slice and the
-redesigned comparator, ``make offset-corners`` reads 2.5 to 3.5 LSB at slow and 1.5 to
-3.5 LSB at fast over samples 1 to 6 (``doc/offset_corners.rst``).
+redesigned comparator, ``make offset-corners`` read 2.5 to 3.5 LSB at slow and 1.5 to
+3.5 LSB at fast over samples 1 to 6 with the 120 um comparator pair (commit 5513e2f). With
+the final 100 um pair and all 10 samples it reads 2.5 to 3.5 LSB at slow and 1.5 to 4.5 LSB
+at fast (``doc/offset_corners.rst``).
 
 Extracted mixer lags at the quad sources
 ----------------------------------------

@@ -72,8 +72,9 @@ commit 5513e2f, whose readings gave the same codes). All 12 codes match those at
 the top-plate differences before the first decision agree within 0.21 mV.
 
 The offset row (10 mismatch samples at typical) is in the block table below. At slow and
-fast, `make offset-corners` on samples 1 to 6 reads 2.5 to 3.5 LSB and 1.5 to 3.5 LSB
-(`doc/offset_corners.rst`).
+fast, `make offset-corners` on the same 10 samples reads 2.5 to 3.5 LSB and 1.5 to 4.5 LSB
+(`doc/offset_corners.rst`). Sample 8 at fast misses the 4 LSB limit, with a summed analog
+offset of 3.508 LSB, and is listed in `signoff/pending`.
 
 Block rows from the same clean-clone run of commit 4e06ac7. Benches that hold the wdac or a
 mixer simulate their extracted netlists, and the other blocks are schematics.
