@@ -6,6 +6,8 @@
 .param tone_amplitude={2*sqrt(2*50*1e-3*pow(10, -10/10))}
 .csparam tone_amplitude={tone_amplitude}
 .csparam tone_phase={tone_phase}
+.csparam lo_frequency={lo_frequency}
+.csparam supply={vdd}
 .option reltol=1e-3
 
 * SUPPLIES AND BIAS
@@ -27,22 +29,25 @@ XWFP fp 0 cparasitic c=20f
 XWFN fn 0 cparasitic c=20f
 
 * LO, 50 OHM, AS IN THE READING
-BLOIP loip_s 0 v={vdd/2}*(1 + tanh({lo_sharpness}*sin({two_pi*lo_frequency}*(time - ({lo_edge/2})))))
-BLOIN loin_s 0 v={vdd/2}*(1 - tanh({lo_sharpness}*sin({two_pi*lo_frequency}*(time - ({lo_edge/2})))))
-BLOQP loqp_s 0 v={vdd/2}*(1 + tanh({lo_sharpness}*sin({two_pi*lo_frequency}*(time - ({lo_edge/2 + 0.25/lo_frequency})))))
-BLOQN loqn_s 0 v={vdd/2}*(1 - tanh({lo_sharpness}*sin({two_pi*lo_frequency}*(time - ({lo_edge/2 + 0.25/lo_frequency})))))
-RLOIP loip_s loip 50
-RLOIN loin_s loin 50
-RLOQP loqp_s loqp 50
-RLOQN loqn_s loqn 50
+.include lo_quadrature.inc
 
-* MIXERS, IF HELD AT A 0.33 V DROP
-XMIXI fp fn vcas loip loin off on on ip in vdda 0 mixer
-XMIXQ fp fn vcas loqp loqn off on on qp qn vdda 0 mixer
-VIP vdda ip 0.33
-VIN vdda in 0.33
-VQP vdda qp 0.33
-VQN vdda qn 0.33
+* MIXERS INTO THEIR ARRAYS AND THE DETECTOR
+* The arrays integrate from a 0.33 V drop. Over 30 ns the IF moves by about 5 mV, so the
+* IF current is read through zero-volt sources at a nearly fixed level.
+XMIXI fp fn vcas loip loin off on on mip min vdda 0 mixer
+XMIXQ fp fn vcas loqp loqn off on on mqp mqn vdda 0 mixer
+VIP mip ifip 0
+VIN min ifin 0
+VQP mqp ifqp 0
+VQN mqn ifqn 0
+XCDACI ifip ifin topip topin on off on off off off off off off off off vdda 0 cdac
+XCDACQ ifqp ifqn topqp topqn on off on off off off off off off off off vdda 0 cdac
+XSAT ifip ifin ifqp ifqn isat nbias sat vdda 0 satdet
+XWIFIP ifip 0 cparasitic c=30f
+XWIFIN ifin 0 cparasitic c=30f
+XWIFQP ifqp 0 cparasitic c=30f
+XWIFQN ifqn 0 cparasitic c=30f
+.ic v(ifip)={vdd - 0.33} v(ifin)={vdd - 0.33} v(ifqp)={vdd - 0.33} v(ifqn)={vdd - 0.33}
 
 .control
 * No input first, so that the mixers' own DC is taken off
@@ -51,7 +56,7 @@ meas tran quiet_ip avg i(vip) from=10n to=30n
 meas tran quiet_in avg i(vin) from=10n to=30n
 meas tran quiet_qp avg i(vqp) from=10n to=30n
 meas tran quiet_qn avg i(vqn) from=10n to=30n
-alter @vrf[sin] = [ 0 $&tone_amplitude 500e6 0 0 $&tone_phase ]
+alter @vrf[sin] = [ 0 $&tone_amplitude $&lo_frequency 0 0 $&tone_phase ]
 tran 5p 30n 0 5p
 meas tran tone_ip avg i(vip) from=10n to=30n
 meas tran tone_in avg i(vin) from=10n to=30n
@@ -62,7 +67,9 @@ meas tran tone_qn avg i(vqn) from=10n to=30n
 let i_na = 1e9 * ((tone_ip - tone_in) - (tran1.quiet_ip - tran1.quiet_in))
 let q_na = 1e9 * ((tone_qp - tone_qn) - (tran1.quiet_qp - tran1.quiet_qn))
 let angle_deg = 180 / pi * atan(abs(q_na) / abs(i_na))
+let if_move_mv = 1000 * (supply - 0.33 - v(ifip)[length(time) - 1])
 echo "i_na = $&i_na"
 echo "q_na = $&q_na"
 echo "angle_deg = $&angle_deg"
+echo "if_move_mv = $&if_move_mv"
 .endc

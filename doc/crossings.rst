@@ -122,10 +122,11 @@ The first-step error of ``cdac_settle`` is the top-plate difference after the fi
 against charge conservation, on a step of about 55 LSB. It is negative at every crossing
 and largest at 1.08 V, where the top plates convert near 0.86 to 0.90 V, and with bcs MIM,
 where the array is smaller. Both point at the gate capacitance of the comparator's input
-pair on the top plates, which grew when the pair went to 100 um, but no run separated it
-from the other charge on the top plates. The locked corners read -0.379, -0.331 and -0.444
-LSB. The three crossings are listed. A narrower pair would raise the comparator offset,
-whose margin at slow is 0.5 LSB.
+pair on the top plates, which is larger than before the latch redesign even at 100 um, but
+no run separated it from the other charge on the top plates. The locked corners read
+-0.379, -0.331 and -0.444 LSB. The three crossings are listed. A narrower pair would raise
+the comparator offset, which already takes fast sample 8 to 4.5 LSB
+(``doc/offset_corners.rst``).
 
 The 1.30 V common mode of ``comparator_decision`` lies above VDDA at 1.08 V and does not
 occur in the core there (the top plates convert at the drop plus VDDA/2), so that figure is

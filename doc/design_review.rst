@@ -164,7 +164,8 @@ Its findings, most serious first, with the fix and what covers each.
        fast, and the row reads 0.541 there. It stays unmet after three attempts and is
        listed in ``signoff/pending``. ``iq_gain_balance`` (at least 0.9) takes the I and Q
        path gains from the on-LO reading and a fifth reading 90 degrees on, so it fails a
-       weak path at any turn (0.986, 0.987 and 0.968 at typical, slow and fast).
+       weak path at any turn (0.986, 0.987 and 0.968 at typical, slow and fast, extracted
+       core, clean-clone CI run of commit 4e06ac7).
    * - Rejection read from codes at reltol 3e-3 is partly numerical, since the last
        decisions carry about one LSB of solver uncertainty.
      - moderate

@@ -347,9 +347,9 @@ and -28 degrees at typical, slow and fast). A fixed RF phase holds the ratio at 
 20 degrees of turn, and the corners span 18.
 
 ``make iq-angle`` reads the angle from the IF currents of both extracted mixers with the
-window at full code and the IF held 0.33 V under VDDA, in 30 ns. It reads 53.3, 56.2 and
-42.0 degrees from the I axis at typical, slow and fast, which follows the readings within
-4 degrees. Taking one condition of the fast corner at a time from typical, 85 C alone turns
+window at full code, in 30 ns, while the mixers integrate into their arrays and the detector
+from a 0.33 V drop. On the cells of commit 435fa23 it reads 53.2, 56.1 and 41.9 degrees from
+the I axis at typical, slow and fast, which follows the readings within 4 degrees. Taking one condition of the fast corner at a time from typical, 85 C alone turns
 the vector by -6.9 degrees, 1.32 V by -2.0, ff by -2.2 and the bcs passives by -0.7. An AC
 run of the same path with the LO held, not kept in the project, shows why. At a fixed bias current the folding diode and the mirror
 cascodes lose gm at 85 C, and the lag of FP behind RF grows from 42.2 to 46.7 degrees and
@@ -361,10 +361,10 @@ Two attempts beyond the drawn core did not bring fast within reach (the ``iq-ang
 at each corner):
 
 - The LO mux, NAND and inverter twice as wide and the mirror gate switches three times as
-  wide, scaled in a copy of the extracted mixer netlist. The angles became 48.9, 56.3 and
+  wide, scaled in a copy of the extracted mixer netlist. The angles became 48.9, 56.2 and
   38.1 degrees, so fast moved 0.5 degrees towards typical and slow 4.5 degrees away.
 - IBIAS proportional to absolute temperature (9.1 uA at 0 C, 11.93 uA at 85 C, ``IREF``).
-  Slow read 54.6 and fast 47.4 degrees, still 5.9 degrees from typical, and the IF current
+  Slow read 54.5 and fast 47.4 degrees, still 5.9 degrees from typical, and the IF current
   rises 19 percent at 85 C, which takes the worst common-mode drop from 0.375 V to about
   0.45 V, past the 0.44 V that the margin allows.
 

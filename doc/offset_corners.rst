@@ -17,8 +17,8 @@ Run
 ---
 
 ``make offset-corners OFFSET_SAMPLES=10 OFFSET_JOBS=8`` on commit e3e8e5f (the cells of
-435fa23), with the extracted wdac (keeper slice included) and mixers and the comparator
-whose latch is fed by PMOS, with its 100 um input pair. Terms are in LSB of each corner's
+435fa23), with the extracted wdac (keeper slice included) and mixers, and the bias, arrays
+and comparator (latch fed by PMOS, 100 um input pair) as schematics. Terms are in LSB of each corner's
 VDDA/1024. The unchopped term is the 500 kHz mixer term with CHOP held low, a diagnostic.
 The 20 sample runs took 34 minutes of wall time as eight jobs, with nothing else on the
 machine.

@@ -239,9 +239,8 @@ The clean-clone run of `.ci/run` on commit 4e06ac7 took 70 minutes 14 seconds on
 (535.2 CPU minutes of user time), with the extracted wdac and mixers in every reading and no
 other simulation on the machine. It ended in SIGNOFF PASS for `signoff/mixer.toml` and
 `signoff/wdac.toml`, and in SIGNOFF OPEN for `signoff/sensor.toml`, whose one failing row,
-iq_balance at fast, is listed. Its figures equal those in the tables above, except power at
-typical, which read 377.5 uW. CPU minutes by bench, read from the processes' CPU time every
-5 s:
+iq_balance at fast, is listed. The Results tables above come from this run. CPU minutes by
+bench, read from the processes' CPU time every 5 s:
 
 | Bench | CPU minutes |
 |---|---|
