@@ -284,7 +284,7 @@ with their reasons.
 | `cells/` | One SPICE subcircuit per block, and `sensor_core.sp`, the top-level netlist that instantiates them |
 | `layout/` | The KLayout script that draws wdac and mixer from the PDK's PCells, and the picture script |
 | `rtl/` | The controller in SystemVerilog and its d_cosim wrapper |
-| `benches/` | Block benches and the whole-core reading (plain ngspice decks), the controller include for d_cosim, and the crossed-corner configuration |
+| `benches/` | Block benches and the whole-core reading (plain ngspice decks), the controller include for d_cosim, the quadrature LO sources that the reading and `iq_angle` share, and the crossed-corner configuration |
 | `pecan_listen/` | The measurement code and the drivers of the `sense`, `offset` and `comparator_offset` command benches |
 | `signoff/` | The configurations, the copies of the locked limits and the pending list |
 | `doc/` | Design review, design failures, crossed corners, offset at the corners, layout pictures |
