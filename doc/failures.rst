@@ -347,15 +347,17 @@ and -28 degrees at typical, slow and fast). A fixed RF phase holds the ratio at 
 20 degrees of turn, and the corners span 18.
 
 ``make iq-angle`` reads the angle from the IF currents of both extracted mixers with the
-window at full code, in 30 ns, while the mixers integrate into their arrays and the detector
-from a 0.33 V drop. On the cells of commit 435fa23 it reads 53.2, 56.1 and 41.9 degrees from
-the I axis at typical, slow and fast, which follows the readings within 4 degrees. Taking one condition of the fast corner at a time from typical, 85 C alone turns
+window at full code, in 30 ns, while the mixers integrate into their arrays and the
+detector from a 0.33 V drop. On the cells of commit 435fa23 it reads 53.2, 56.1 and 41.9
+degrees from the I axis at typical, slow and fast, which follows the readings within 4
+degrees. Taking one condition of the fast corner at a time from typical, 85 C alone turns
 the vector by -6.9 degrees, 1.32 V by -2.0, ff by -2.2 and the bcs passives by -0.7. An AC
-run of the same path with the LO held, not kept in the project, shows why. At a fixed bias current the folding diode and the mirror
-cascodes lose gm at 85 C, and the lag of FP behind RF grows from 42.2 to 46.7 degrees and
-that of the cascode source from 17.2 to 19.3. In a transient of the LO path, also not kept, the LO buffers take 167, 258 and 120 ps from
-the bench LO to the quad gates at typical, slow and fast, which follows supply and process
-and not the bias. At slow the two delays grow together, while at fast only the LO speeds up.
+run of the same path with the LO held, not kept in the project, shows why. At a fixed bias
+current the folding diode and the mirror cascodes lose gm at 85 C, and the lag of FP behind
+RF grows from 42.2 to 46.7 degrees and that of the cascode source from 17.2 to 19.3. In a
+transient of the LO path, also not kept, the LO buffers take 167, 258 and 120 ps from the
+bench LO to the quad gates at typical, slow and fast, which follows supply and process and
+not the bias. At slow the two delays grow together, while at fast only the LO speeds up.
 
 Two attempts beyond the drawn core did not bring fast within reach (the ``iq-angle`` deck
 at each corner):
@@ -370,11 +372,10 @@ at each corner):
 
 Holding the turn within 10 degrees needs an LO delay that follows C/gm of the folding node,
 for example a replica of that node in the LO path. That is a change of architecture with
-its own power, so ``iq_balance`` stays unmet at 0.541 and is listed. The design review's check
-for a dead or weak path is now ``iq_gain_balance``. ``sense`` runs a fifth
-reading with the RF phase 90 degrees on, and the row takes the smaller over the larger of
-the I and Q path gains, each the length of its codes in the two on-LO readings. It reads
-0.986, 0.987 and 0.968 at typical, slow and fast (fast from ``signoff sim`` of ``sense``,
-typical and slow from the reading run by hand at 183 degrees, all on the cells of commit
-435fa23).
+its own power, so ``iq_balance`` stays unmet at 0.541 and is listed. The design review's
+check for a dead or weak path is now ``iq_gain_balance``. ``sense`` runs a fifth reading
+with the RF phase 90 degrees on, and the row takes the smaller over the larger of the I and
+Q path gains, each the length of its codes in the two on-LO readings. It reads 0.986, 0.987
+and 0.968 at typical, slow and fast (extracted core, clean-clone CI run of commit 4e06ac7,
+which the hand runs at 183 degrees had given before).
 
