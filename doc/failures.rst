@@ -378,4 +378,3 @@ with the RF phase 90 degrees on, and the row takes the smaller over the larger o
 Q path gains, each the length of its codes in the two on-LO readings. It reads 0.986, 0.987
 and 0.968 at typical, slow and fast (extracted core, clean-clone CI run of commit 4e06ac7,
 which the hand runs at 183 degrees had given before).
-
