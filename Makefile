@@ -2,20 +2,23 @@ PYTHON ?= python3
 CORNER ?= typ_1p20V_27C
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
+LAYOUTS := build/layout/wdac.gds build/layout/mixer.gds
 
-.PHONY: all sense iq-angle offset-slow offset-corners controller-smoke crossings test pytest lock clean layout layout-png
+.PHONY: all sense iq-angle offset-slow offset-corners controller-smoke logic crossings test pytest lock clean layout layout-png flow flow-png
 
 all: rtl
 
 include rtl/rtl.mk
 
 # One reading set at one corner, I and Q codes printed
-sense: rtl
+SENSE_RUN = build/signoff/sensor.sim.sense/spec/sense/$(CORNER)
+sense: rtl $(LAYOUTS)
+	@echo "sense: progress in $(SENSE_RUN)/command.log"
 	signoff sim signoff/sensor.toml sense --corner $(CORNER)
 
 # On-LO vector angle from the IF currents of both mixers, with the window at full code.
 # It takes the corner header and cells of a sense run at CORNER (make sense first).
-ANGLE_RUN = build/signoff/sensor.sim.sense/spec/sense/$(CORNER)
+ANGLE_RUN = $(SENSE_RUN)
 TONE_PHASE ?= 93
 IREF ?= 10u
 iq-angle:
@@ -56,15 +59,33 @@ offset-corners:
 
 # Drawn blocks: wdac and mixer from the kit's PCells
 KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-layout:
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/draw.py
 	$(KLAYOUT_ENV) klayout -zz -r layout/draw.py
 
 # Small pictures of both layouts, committed in doc/
 layout-png: layout
 	$(KLAYOUT_ENV) klayout -zz -r layout/png.py
 
+# One reading of the compiled controller in ngspice d_cosim, PASS or FAIL on its codes
 controller-smoke: rtl
-	ngspice -b benches/controller_smoke.sp
+	ngspice -b benches/controller_smoke.sp > build/controller_smoke.log 2>&1; status=$$?; \
+	  grep -E '^(codes|PASS|FAIL)' build/controller_smoke.log; \
+	  test $$status -eq 0 && grep -q '^PASS$$' build/controller_smoke.log
+
+# Reset test and overload bench of the controller in Icarus, as the logic bench runs them
+logic:
+	SIGNOFF_DIR=build/logic $(PYTHON) -m pecan_listen.logic
+
+# Stock ORFS flow of the controller into build/flow, with its figures
+flow:
+	bash flow/run.sh build/flow
+
+# Picture of the routed controller, committed in doc/
+flow-png:
+	@test -f build/flow/results/ihp-sg13g2/sensor_ctrl/base/6_final.gds || { echo "flow-png: run make flow first"; exit 1; }
+	PICTURES=controller $(KLAYOUT_ENV) klayout -zz -r layout/png.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -29,12 +29,36 @@ bcmpq cmpq 0 v={vddd*step(v(clkc)/vddd-0.5)
 bcode_i code_i 0 v={trial(v(code_i7),v(code_i6),v(code_i5),v(code_i4),v(code_i3),v(code_i2),v(code_i1),v(code_i0))}
 bcode_q code_q 0 v={trial(v(code_q7),v(code_q6),v(code_q5),v(code_q4),v(code_q3),v(code_q2),v(code_q1),v(code_q0))}
 
-.save v(code_i) v(code_q) v(valid) v(int) v(en_n)
+* LEVELS FOR THE CHECKS
+vhalf half 0 {vddd/2}
+vexpect_i expect_i 0 {target_i}
+vexpect_q expect_q 0 {target_q}
+
+.save v(code_i) v(code_q) v(valid) v(int) v(en_n) v(half) v(expect_i) v(expect_q)
 .tran 0.5n 3.2u
 
-.meas tran valid_time when v(valid)={vddd/2} rise=1
-.meas tran integrate_time trig v(int) val={vddd/2} rise=1 targ v(en_n) val={vddd/2} rise=1
-.meas tran code_i find v(code_i) when v(valid)={vddd/2} fall=1
-.meas tran code_q find v(code_q) when v(valid)={vddd/2} fall=1
+* A failed measure keeps its old value, so each one starts from a value that fails.
+* The results take names of their own, because a let on a node's name replaces its wave.
+.control
+run
+let valid_time = -1
+let integrate_time = -1
+let reading_i = -1
+let reading_q = -1
+let mid = v(half)[0]
+let wanted_i = v(expect_i)[0]
+let wanted_q = v(expect_q)[0]
+meas tran valid_time when v(valid)=$&mid rise=1
+meas tran integrate_time trig v(int) val=$&mid rise=1 targ v(en_n) val=$&mid rise=1
+meas tran reading_i find v(code_i) when v(valid)=$&mid fall=1
+meas tran reading_q find v(code_q) when v(valid)=$&mid fall=1
+echo "codes $&reading_i $&reading_q against $&wanted_i $&wanted_q, integration $&integrate_time s"
+if valid_time > 0 & abs(reading_i - wanted_i) < 0.5 & abs(reading_q - wanted_q) < 0.5 & abs(integrate_time - 2u) < 1n
+  echo PASS
+  quit 0
+end
+echo FAIL
+quit 1
+.endc
 
 .end

@@ -15,6 +15,12 @@
 .csparam reading_clocks={reading_clocks}
 .csparam clock_period={clock_period}
 .csparam half_vddd={vddd/2}
+.csparam tone={tone}
+.csparam tone_frequency={tone_frequency}
+.csparam tone_phase={tone_phase}
+.csparam tone_dbm={tone_dbm}
+.csparam ripple_vpp={ripple_vpp}
+.csparam fw_sel={fw_sel}
 
 * Every node but the arrays holds far less than 0.1 pC, so chgtol sets its truncation
 * limit. At the default of 1e-14 about one step in five was rejected on the LO edges.
@@ -54,6 +60,19 @@ XCORE vdda 0 rf loip loin loqp loqn ibias
 .include controller.inc
 
 .control
+* PARAMETERS AS TAKEN
+* ngspice reads a number up to its first letter without a warning (-1O is -1 and
+* 500MHz is 0.5), so the values it took are printed before the transient.
+echo "parameters begin"
+print tone
+print tone_frequency
+print tone_phase
+print tone_dbm
+print ripple_vpp
+print fw_sel
+print stop_time
+echo "parameters end"
+
 save v(valid) v(ovf) v(clkc) v(supply_power) v(xcore.topip) v(xcore.topin) v(xcore.topqp) v(xcore.topqn) v(code_i7) v(code_i6) v(code_i5) v(code_i4) v(code_i3) v(code_i2) v(code_i1) v(code_i0) v(code_q7) v(code_q6) v(code_q5) v(code_q4) v(code_q3) v(code_q2) v(code_q1) v(code_q0)
 tran 100p $&stop_time 0 100p
 

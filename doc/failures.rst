@@ -378,3 +378,96 @@ with the RF phase 90 degrees on, and the row takes the smaller over the larger o
 Q path gains, each the length of its codes in the two on-LO readings. It reads 0.986, 0.987
 and 0.968 at typical, slow and fast (extracted core, clean-clone CI run of commit 4e06ac7,
 which the hand runs at 183 degrees had given before).
+
+The main job on a fresh clone
+-----------------------------
+
+On a fresh clone ``make sense`` built only the controller, so every reading failed within
+two seconds because signoff found no ``build/layout/wdac.gds``, and the message did not
+name ``make layout``. Once running it printed nothing for about 30 minutes, because signoff
+keeps a command bench's standard output and error in ``command.log`` and shows only the
+figures, or the last line of a failed command, when the bench ends. A typo in a reading's
+``.param`` line (``-1O`` for -10, ``500MHz``) is read by ngspice as another number without
+a warning, and the reading deck did not print what it ran. ``sense`` now depends on the
+two layouts as file targets, which ``make layout`` draws when they are missing or older
+than ``layout/draw.py``. The driver writes its run folder and a progress line every minute
+to ``command.log`` and to the terminal that started the run. The reading deck prints its
+parameters as ngspice took them, and the driver stops every reading as soon as one differs
+from its request or has no echo, quoting the first error line of the log.
+
+The echo first reached the log only after the operating point, about 45 s after the start
+with five readings on a loaded machine, because ngspice keeps its standard output in a
+block buffer when it writes to a file. ngspice now runs under ``stdbuf -oL``, and on a
+fresh clone with the machine loaded the parameters of all five readings were checked 22 s
+after the driver started.
+
+The Python 3 of the design machine had no pytest, so ``python3 -m pytest`` failed. Only
+``.ci/run`` installs it, and the README did not name it. pytest was installed with pip as
+``.ci/run`` does, and the README's set-up now lists it.
+
+Overload level through two multipliers
+--------------------------------------
+
+The first overload level squared the codes less 128 with two signed multipliers, formed
+the sums of the four outcomes of the last decision from DI and DQ, and let CMPI and CMPQ
+pick one. Mapped by Yosys onto the kit's typical library (``synth``, ``dfflibmap`` and
+``abc``, no placement), the controller grew from 337 to 1,218 cells, and a version that
+squared the decided codes directly took 962 cells and put both multipliers behind the
+comparator inputs. The controller now holds a constant table of the level's edge, the
+smallest distance of Q from 128 beyond the level at each distance of I, indexed by the
+seven decided bits of DI, and CMPI and CMPQ only select between the two outcomes of each
+LSB. It maps to 530 cells. OpenSTA on the slow library, with CMPI and CMPQ arriving 26.5 ns after the
+rising edge (CLKC rises at the falling edge and the comparator row allows 10 ns), gives
+1.6 ns from CMPI to OVF against 0.3 ns to DI. This was not run through the stock flow.
+
+A clipped-code term that no case could reach
+--------------------------------------------
+
+That version also set OVF on any code at 0 or 255 by a term of its own. Under a level of
+127² a clipped code is already beyond the level, and a scratch copy without the term
+passed the overload bench unchanged, so the term was removed. The bench's clipped cases
+now fail if the level is ever set at 127² or above.
+
+A result named after a node in the controller smoke test
+--------------------------------------------------------
+
+The first PASS or FAIL version of ``benches/controller_smoke.sp`` set each result to -1
+with ``let`` before its ``meas``, so that a failed measure could not pass. Results named
+``code_i`` and ``code_q`` replaced the waves of the nodes of the same names, the measures
+then found no crossing, and a good reading printed FAIL. The results now have names of
+their own, and both a missing controller and a wrong expected code were run to FAIL.
+
+Clock root over its fanout limit
+--------------------------------
+
+With ``CTS_BUF_DISTANCE`` at 100 um, the first run of the controller's stock flow ended with
+one electrical violation in its final report. The root buffer of the clock tree drove all
+16 leaf buffers, against Liberty's fanout limit of 8. On this block of about 200 by 200 um
+the branches of the H-tree are one wire unit (18.9 um) long, so at 100 um the tree builder
+placed no buffer between the root and the leaves. At 50 um it builds three levels with 21
+buffers, and the final report has no slew, capacitance or fanout violation.
+
+Density rules on the routed controller
+--------------------------------------
+
+The kit's KLayout deck flags the global density rules AFil.g, GFil.g and M1.j to M5.j on
+the final GDS of the controller. With the flow's metal fill the block reads 21 percent
+Activ, 13 percent GatPoly and 15 to 30 percent on Metal1 to Metal5, against minima of 35
+percent (15 percent for GatPoly). The flow draws no Activ or GatPoly fill, and its metal fill
+finds little room between the routes. These rules are judged over the whole chip, so the
+flow script prints them by name as density rules and leaves them out of ``violations``.
+Every other rule of the deck's main set and antenna set counts, including the slit density
+of wide metal. This is not fixed in the block.
+
+An ideal bench current through the sampling instant
+---------------------------------------------------
+
+The first ``sat_stop`` bench drew its extra 12 uA from IFIP with an ideal current source
+that stayed on after the integration. Once EN_N rose, the top plates floated and IFIP saw
+only the series capacitance of its array, so the source pulled the node to -0.04 V at
+typical and -0.08 V at slow before the bottom plates left IF, forward-biasing junctions
+that no mixer current could reach. The codes were still those of the frozen charge, but the
+drop that the bench printed at INT falling (1.02 V) described the bench, not the circuit.
+The extra current now comes from a bench mirror of two kit NMOS whose reference follows
+INT, and its output device leaves saturation near ground as the mixer's own does. The
+bench prints the drop at the sampling instant (EN_N rising) instead.

@@ -8,6 +8,12 @@ OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 # A result line written by the decks: "result NAME = VALUE"
 RESULT_LINE = re.compile(r"^result\s+(\w+)\s*=\s*(\S+)\s*$")
 
+FAILURE_MARKERS = ("Error:", "Timestep too small", "doAnalyses: TRAN")
+ERROR_WORD = re.compile(r"[Ee]rror")
+
+# Batch progress, one "Reference value : TIME" after another, separated by carriage returns
+PROGRESS = re.compile(rb"Reference value\s*:\s*([-+0-9.eE]+)[\r\n]")
+
 
 class SimulationError(RuntimeError):
     pass
@@ -68,18 +74,49 @@ def start(deck_text, folder):
     deck = folder / "reading.sp"
     deck.write_text(deck_text)
     log = open(folder / "reading.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
+    # ngspice holds its standard output in a block buffer when it writes to a file, so
+    # echoed lines would show only after the operating point. stdbuf makes it line-buffered.
+    process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder,
                                stdout=log, stderr=subprocess.STDOUT)
     return process, log
+
+
+def first_error(text):
+    """The first line that names an error or carries a failure marker, or None."""
+    for line in text.splitlines():
+        if ERROR_WORD.search(line) or any(marker in line for marker in FAILURE_MARKERS):
+            return line.strip()
+    return None
+
+
+def quote_log(text, path):
+    line = first_error(text)
+    if line is None:
+        return f"no error line in {path}"
+    return f"first error in {path}: {line}"
+
+
+def simulated_time(path, tail=4096):
+    """The last simulated time that a batch log reports, or None before the transient."""
+    with open(path, "rb") as log:
+        log.seek(0, os.SEEK_END)
+        log.seek(max(0, log.tell() - tail))
+        data = log.read()
+    times = PROGRESS.findall(data)
+    return float(times[-1]) if times else None
 
 
 def finish(process, log, folder, names):
     code = process.wait()
     log.close()
-    text = (Path(folder) / "reading.log").read_text(errors="replace")
+    path = Path(folder) / "reading.log"
+    text = path.read_text(errors="replace")
     if code != 0:
-        raise SimulationError(f"ngspice exited with {code} in {folder}")
-    for marker in ("Error:", "Timestep too small", "doAnalyses: TRAN"):
+        raise SimulationError(f"ngspice exited with {code}, {quote_log(text, path)}")
+    for marker in FAILURE_MARKERS:
         if marker in text:
-            raise SimulationError(f"ngspice reported '{marker}' in {folder}")
-    return parse_results(text, names)
+            raise SimulationError(f"ngspice reported '{marker}', {quote_log(text, path)}")
+    try:
+        return parse_results(text, names)
+    except SimulationError as error:
+        raise SimulationError(f"{error}, {quote_log(text, path)}") from None

@@ -1,4 +1,9 @@
+import math
+import re
+import signal
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 from . import figures, ngspice
@@ -14,6 +19,13 @@ RIPPLE_VPP = 0.020
 BITS = [f"code_i{bit}" for bit in range(7, -1, -1)] + [f"code_q{bit}" for bit in range(7, -1, -1)]
 TOPS = ["top_ip", "top_in", "top_qp", "top_qn"]
 RESULTS = BITS + ["valid_time", "ovf", "energy"] + TOPS
+
+# WATCH
+POLL_SECONDS = 2
+PROGRESS_SECONDS = 60
+ECHO_SECONDS = 300  # the echo comes within half a minute
+ECHO_TOLERANCE = 1e-6
+ECHO_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 
 # READINGS
 # name: (tone frequency or None, ripple on VDDA, RF phase added to TONE_PHASE)
@@ -48,6 +60,161 @@ def deck(root, header, netlist, name, values):
     lines += [f".param {key}={value}" for key, value in values.items()]
     lines += [f".include {root}/benches/sense_reading.sp", ".end", ""]
     return "\n".join(lines)
+
+
+def echoed_parameters(text):
+    """The values printed between the deck's parameter markers, or None until the end marker."""
+    lines = [line.strip() for line in text.splitlines()]
+    if "parameters begin" not in lines:
+        return None
+    begin = lines.index("parameters begin")
+    if "parameters end" not in lines[begin:]:
+        return None
+    echoed = {}
+    for line in lines[begin + 1:lines.index("parameters end", begin)]:
+        match = ECHO_LINE.match(line)
+        if not match:
+            raise ngspice.SimulationError(f"unreadable line in the parameter echo: {line}")
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise ngspice.SimulationError(f"garbled parameter echo: {line}") from None
+        if not math.isfinite(number):
+            raise ngspice.SimulationError(f"parameter {name} was taken as {value}")
+        if name in echoed:
+            raise ngspice.SimulationError(f"parameter {name} echoed twice")
+        echoed[name] = number
+    return echoed
+
+
+def check_parameters(text, asked):
+    """Compare the echo of a reading log with the parameters asked for, and return the echo."""
+    echoed = echoed_parameters(text)
+    if echoed is None:
+        raise ngspice.SimulationError("no parameter echo")
+    for name, value in asked.items():
+        try:
+            wanted = float(value)
+        except (TypeError, ValueError):
+            raise ngspice.SimulationError(f"parameter {name} was asked as {value!r}, not a number") from None
+        if name not in echoed:
+            raise ngspice.SimulationError(f"parameter {name} is not echoed")
+        taken = echoed[name]
+        if abs(taken - wanted) > ECHO_TOLERANCE * max(abs(wanted), abs(taken)):
+            raise ngspice.SimulationError(f"parameter {name} was asked as {value} and ngspice took {taken:.10g}")
+    if "stop_time" not in echoed:
+        raise ngspice.SimulationError("stop_time is not echoed")
+    return echoed
+
+
+class Stopped(Exception):
+    pass
+
+
+def stopped_by_signal(number, frame):
+    raise Stopped(f"stopped by signal {number}")
+
+
+class Reading:
+    def __init__(self, name, folder, asked, process, log):
+        self.name = name
+        self.folder = Path(folder)
+        self.asked = asked
+        self.process = process
+        self.log = log
+        self.stop_time = None
+        self.values = None
+
+    @property
+    def log_path(self):
+        return self.folder / "reading.log"
+
+    def check(self, ended, elapsed):
+        """Check the parameter echo once it is complete or can no longer come, else return False."""
+        text = self.log_path.read_text(errors="replace")
+        try:
+            if (echoed_parameters(text) is None and not ended and elapsed < ECHO_SECONDS
+                    and ngspice.simulated_time(self.log_path) is None):
+                return False
+            self.stop_time = check_parameters(text, self.asked)["stop_time"]
+        except ngspice.SimulationError as error:
+            raise ngspice.SimulationError(f"{error}, {ngspice.quote_log(text, self.log_path)}") from None
+        return True
+
+    def progress(self):
+        if self.values is not None:
+            return f"{self.name} done"
+        simulated = ngspice.simulated_time(self.log_path)
+        if simulated is None or self.stop_time is None:
+            return f"{self.name} starting"
+        return f"{self.name} {simulated * 1e6:.3f}/{self.stop_time * 1e6:.3f} us"
+
+
+def watch(readings, vddd, say, poll_seconds=POLL_SECONDS):
+    """Follow the readings to their end. The first failure raises, naming its reading."""
+    started = time.monotonic()
+    next_report = started + PROGRESS_SECONDS
+    unchecked = set(readings)
+    running = list(readings.values())
+    while running:
+        for reading in running:
+            ended = reading.process.poll() is not None
+            try:
+                if reading.name in unchecked and reading.check(ended, time.monotonic() - started):
+                    unchecked.discard(reading.name)
+                    if not unchecked:
+                        say("sense: every reading took its parameters as asked")
+                if ended:
+                    raw = ngspice.finish(reading.process, reading.log, reading.folder, RESULTS)
+                    reading.values = reading_values(raw, vddd)
+            except (ngspice.SimulationError, ValueError) as error:
+                raise ngspice.SimulationError(f"reading {reading.name} failed: {error}") from None
+        running = [reading for reading in running if reading.values is None]
+
+        now = time.monotonic()
+        if running and now >= next_report:
+            minutes = round((now - started) / 60)
+            say(f"sense {minutes} min: " + ", ".join(reading.progress() for reading in readings.values()))
+            next_report += PROGRESS_SECONDS
+        if running:
+            time.sleep(poll_seconds)
+    return {name: reading.values for name, reading in readings.items()}
+
+
+def stop(readings):
+    for reading in readings.values():
+        if reading.process.poll() is None:
+            reading.process.terminate()
+    for reading in readings.values():
+        try:
+            reading.process.wait(timeout=5)
+        except subprocess.TimeoutExpired:
+            reading.process.kill()
+            reading.process.wait()
+        reading.log.close()
+
+
+def speaker():
+    """Print to stderr, and to the terminal when stderr goes elsewhere."""
+    # signoff keeps a command bench's output in command.log until the bench ends, so
+    # progress also goes to the terminal that started the run, when there is one.
+    terminal = None
+    if not sys.stderr.isatty():
+        try:
+            terminal = open("/dev/tty", "w")
+        except OSError:
+            terminal = None
+
+    def say(line):
+        print(line, file=sys.stderr, flush=True)
+        if terminal is not None:
+            try:
+                terminal.write(line + "\n")
+                terminal.flush()
+            except OSError:
+                pass
+    return say
 
 
 def reading_values(raw, vddd):
@@ -96,21 +263,29 @@ def main():
     if not (root / "build/rtl/sensor_ctrl.vvp").is_file():
         print("sense: build/rtl/sensor_ctrl.vvp is missing; run make rtl", file=sys.stderr)
         return 2
-    running = {}
-    for name, (tone, ripple, turn) in READINGS.items():
-        folder = Path(work) / name
-        text = deck(root, header, netlist, name, parameters(tone, ripple, turn))
-        running[name] = (folder, *ngspice.start(text, folder))
-    values = {}
-    failed = []
-    for name, (folder, process, log) in running.items():
-        try:
-            values[name] = reading_values(ngspice.finish(process, log, folder, RESULTS), vddd)
-        except (ngspice.SimulationError, ValueError) as error:
-            failed.append(f"{name}: {error}")
-    if failed:
-        for line in failed:
-            print("sense: " + line, file=sys.stderr)
+    say = speaker()
+    say(f"sense: run folder {Path(work).resolve()} (ngspice logs in NAME/reading.log)")
+
+    # A time-out of signoff ends the driver with SIGTERM, and every ngspice must go with it.
+    signal.signal(signal.SIGTERM, stopped_by_signal)
+    readings = {}
+    failure = None
+    try:
+        for name, (tone, ripple, turn) in READINGS.items():
+            folder = Path(work) / name
+            asked = parameters(tone, ripple, turn)
+            readings[name] = Reading(name, folder, asked,
+                                     *ngspice.start(deck(root, header, netlist, name, asked), folder))
+        values = watch(readings, vddd, say)
+    except (ngspice.SimulationError, Stopped, OSError) as error:
+        failure = str(error)
+    except KeyboardInterrupt:
+        failure = "stopped by an interrupt"
+    finally:
+        signal.signal(signal.SIGTERM, signal.SIG_IGN)
+        stop(readings)
+    if failure:
+        say(f"sense: {failure}; every reading was stopped")
         return 1
     try:
         lines = report(values)

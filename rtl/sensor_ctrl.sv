@@ -27,6 +27,8 @@ module sensor_ctrl (
   localparam int RESET_CLOCKS   = 4;
   localparam int CONVERT_CLOCKS = 10;
   localparam int CHOP_STEPS     = 16;  // window steps between CHOP toggles
+  // A level under 127^2 also flags every code at 0 or 255.
+  localparam int OVERLOAD_LEVEL = 8100;  // LSB^2, 90 LSB from mid-scale
 
   typedef enum logic [2:0] {
     IDLE,
@@ -251,6 +253,42 @@ module sensor_ctrl (
       DQ    <= '0;
     end
 
+  // OVERLOAD LEVEL
+  // Smallest |Q - 128| beyond the level at a given |I - 128|
+  function automatic logic [7:0] level_edge(input int distance_i);
+    level_edge = '1;
+    for (int distance_q = 128; distance_q >= 0; distance_q--)
+      if (distance_i * distance_i + distance_q * distance_q > OVERLOAD_LEVEL)
+        level_edge = 8'(distance_q);
+  endfunction
+
+  // Edges at |I - 128| = 2n, 2n + 1 and 2n + 2
+  function automatic logic [64*24-1:0] level_edges();
+    for (int n = 0; n < 64; n++)
+      level_edges[n*24 +: 24] = {level_edge(2 * n + 2), level_edge(2 * n + 1), level_edge(2 * n)};
+  endfunction
+
+  localparam logic [64*24-1:0] LEVEL_EDGES = level_edges();
+
+  // In the last decision clock each code is DI or DQ with the LSB trial kept,
+  // or one less with it dropped. Both outcomes are formed from the registers,
+  // so CMPI and CMPQ only select one and stay clear of the edge table.
+  logic [5:0]  half_i, half_q;  // (|code - 128| - 1) / 2 with the LSB kept
+  logic [23:0] edges_i;
+  logic [7:0]  edge_kept, edge_dropped, distance_q_kept, distance_q_dropped;
+  logic        beyond;
+
+  assign half_i  = DI[7] ? DI[6:1] : ~DI[6:1];
+  assign half_q  = DQ[7] ? DQ[6:1] : ~DQ[6:1];
+  assign edges_i = LEVEL_EDGES[half_i*24 +: 24];
+
+  assign edge_kept          = edges_i[15:8];
+  assign edge_dropped       = DI[7] ? edges_i[7:0] : edges_i[23:16];
+  assign distance_q_kept    = {1'b0, half_q, 1'b1};
+  assign distance_q_dropped = DQ[7] ? {1'b0, half_q, 1'b0} : {1'b0, half_q, 1'b0} + 8'd2;
+
+  assign beyond = (CMPQ ? distance_q_dropped : distance_q_kept) >= (CMPI ? edge_dropped : edge_kept);
+
   // RESULTS
   logic overflow;
 
@@ -272,7 +310,7 @@ module sensor_ctrl (
       if (state == CONVERT && state_next == DONE) begin
         CODE_I <= di_decided;
         CODE_Q <= dq_decided;
-        OVF    <= overflow;
+        OVF    <= overflow || beyond;
       end
 
       VALID <= (state_next == DONE);

@@ -34,6 +34,39 @@ drains sit at FP and the common-mode drop of the IF nodes does not follow VDDA. 
 PMOS from each gate bus to the opposite folding node makes the gate-to-drain feedthrough of
 the input pairs common mode.
 
+## Set-up
+
+The project needs these tools:
+
+- `signoff`, the sign-off command installed on the design machines
+- ngspice 45 with OSDI and d_cosim, built with the Icarus interface (`ivlng`)
+- Icarus Verilog
+- KLayout, Magic and Netgen
+- the OpenROAD flow scripts under `FLOW_HOME`, for the controller's flow
+- the IHP SG13G2 PDK under `PDK_ROOT`
+- Python 3 with pytest, which `.ci/run` installs with pip
+
+Wall times on the 8 cores of a design machine:
+
+| Command | Wall time |
+|---|---|
+| `make test` | About 75 minutes. The last clean-clone CI run took 70 minutes 14 seconds, and the controller's flow (319 s on two cores) comes on top. |
+| `make sense` | About 30 minutes at the typical corner, with five readings side by side at about 26 CPU minutes each. |
+
+`make sense` builds the controller and draws the layouts when they are missing or older
+than `layout/draw.py`. signoff keeps a command bench's output until the bench ends, so the
+driver also writes its progress to the terminal that started it. It prints the run folder
+at once, then a line once every reading has taken its parameters as asked (within about
+half a minute of the start), and then each reading's simulated time against its stop time
+every minute. The same lines go to `command.log` in the run folder, whose path `make sense`
+prints first, so a run without a terminal can be followed there. A reading whose parameters
+differ from those asked stops the whole set, and a failed reading is reported with the
+first error line of its ngspice log.
+
+Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN
+has failures that are all listed in `signoff/pending` with their reasons. `make sense` runs
+`signoff sim`, which is never a sign-off.
+
 ## Results
 
 Every reading and block bench simulates the extracted netlists of the drawn wdac and mixer,
@@ -164,7 +197,7 @@ and block bench of `signoff/sensor.toml` simulates the extracted netlists.
 
 | Bench | What it runs |
 |---|---|
-| `sense` | Five whole-core readings side by side, each a one-thread ngspice process with the controller in d_cosim: no input, a -10 dBm tone on a 500 MHz LO at an RF phase of 93 degrees, the same tone at 183 degrees, the same tone at LO + 2.5 f_w, and no input with 20 mVpp square ripple at the SAR clock on VDDA, all at f_w = 500 kHz. A reading is the deck `benches/sense_reading.sp`, which a short run deck includes after the corner header, the cells, `cells/sensor_core.sp` and its `.param` lines (`tone`, `tone_frequency`, `tone_phase`, `tone_dbm`, `ripple_vpp`, `fw_sel`). The run decks stay in `build/signoff/sensor.sim.sense/spec/sense/CORNER/NAME/reading.sp`, and one reading is rerun by hand with `ngspice -b reading.sp` in that folder, after editing its `.param` lines if needed. It prints the codes of each reading, `tone_lsb`, `flags`, `reject_db`, `reject_analog_db` (from the top-plate voltages before the first decision, a diagnostic), `ripple_lsb`, `power_uw` (VDDA over the 79-clock cycle ending at VALID), `iq_ratio` (the smaller over the larger of I and Q of the on-LO reading less the no-input codes) and `iq_gain_ratio` (the smaller over the larger of the I and Q path gains, each the length of its codes in the two on-LO readings less the no-input codes). |
+| `sense` | Five whole-core readings side by side, each a one-thread ngspice process with the controller in d_cosim: no input, a -10 dBm tone on a 500 MHz LO at an RF phase of 93 degrees, the same tone at 183 degrees, the same tone at LO + 2.5 f_w, and no input with 20 mVpp square ripple at the SAR clock on VDDA, all at f_w = 500 kHz. A reading is the deck `benches/sense_reading.sp`, which a short run deck includes after the corner header, the cells, `cells/sensor_core.sp` and its `.param` lines (`tone`, `tone_frequency`, `tone_phase`, `tone_dbm`, `ripple_vpp`, `fw_sel`). The deck prints these parameters as ngspice took them before the transient, and the driver stops every reading when one differs from its request by more than one part in a million. The run decks stay in `build/signoff/sensor.sim.sense/spec/sense/CORNER/NAME/reading.sp`, and one reading is rerun by hand with `ngspice -b reading.sp` in that folder, after editing its `.param` lines if needed. It prints the codes of each reading, `tone_lsb`, `flags`, `reject_db`, `reject_analog_db` (from the top-plate voltages before the first decision, a diagnostic), `ripple_lsb`, `power_uw` (VDDA over the 79-clock cycle ending at VALID), `iq_ratio` (the smaller over the larger of I and Q of the on-LO reading less the no-input codes) and `iq_gain_ratio` (the smaller over the larger of the I and Q path gains, each the length of its codes in the two on-LO readings less the no-input codes). |
 | `offset` | Per mismatch sample: one mixer integrating onto its array for a whole window with the LO static, which gives the corner's IF current, side capacitance and IF levels, then both comparators on a slow ramp at the top plates' conversion common mode, then wdac, both mixers and their arrays over a window with the LO running and no input. The window is compressed in time: each half is run at the mean IF level of that half, 16 steps of 4 ns through the Hann table, and its charge is scaled to the real half window. The pumped charge per LO cycle does not depend on the code because the bias is constant. It prints the code distance from 127.5 (worst of I and Q), the summed analog offset, the terms, and the mixer term with CHOP held low. |
 | `if_common_mode` | Bias, wdac_rf, wdac at code 0, both mixers with the LO held in one phase, their arrays and the detector: a 2 us window in the 500 kHz mode and a 4 us window in the 250 kHz mode. It prints the IF current, SP - FP, the distance of the k mirror drains from FP and the common-mode drop, at 1.08, 1.2 and 1.32 V and at 0, 27 and 85 C at every corner. |
 | `wdac_gain` | wdac, both mixers and their arrays at codes 0, 1, 2, 4, 8, 16 and 31 with a tone on a 0.5 and a 1.0 GHz LO, gain and phase per slice against code 31. |
@@ -177,6 +210,8 @@ and block bench of `signoff/sensor.toml` simulates the extracted netlists.
 | `wdac_feedthrough` (in `signoff/wdac.toml`) | Bias, wdac_rf and the drawn wdac, AC from a 50 ohm RF source: the code-0 FP-FN feedthrough over one slice's signal at 0.5 and 1.0 GHz, in slice equivalents. |
 | `mixer_mirror` (in `signoff/mixer.toml`) | The drawn mixer with folding-diode fingers and the cascode replica written in the deck: k, the IF current over the folding-diode current, with the IF at VDDA. |
 | `sat_recovery` | Both arrays and the detector after an overflowed reading: the time from RS_N falling to SAT low. |
+| `logic` | The controller's two Icarus testbenches, no corners. The reset test (`benches/controller_reset_tb.sv`) starts a reading in each mode and asserts RST_N at every clock of it, from the edge that samples START to the one after VALID (82 clocks at 500 kHz, 146 at 250 kHz), at the rising edge, the falling edge and 0.37 and 0.81 of a period after the rising edge, and holds it for one to three clocks. On both edges of every clock it counts the output bits that are X or Z, and under reset it compares the outputs with their reset values (all low but BIF). After each release the outputs must be idle and a full reading must return the codes of a comparator stand-in. The controller sets OVF when SAT ended the integration or when (I - 128)² + (Q - 128)² of the codes exceeds `OVERLOAD_LEVEL` in `rtl/sensor_ctrl.sv`, 8100 LSB² (90 LSB) until transistor readings at the worst corner set it. The overload bench (`benches/controller_overload_tb.sv`) forces the comparators so that the SAR settles on chosen codes and checks OVF against the controller's own level: vectors just inside and just beyond the level every 45 degrees in the 500 kHz mode and at 0, 45 and 90 degrees in the 250 kHz mode, the last code inside and the first beyond at every code of either component, clipped codes, and SAT raised at three phases of a clock in mid-integration (INT low and T at 0 within 2.5 to 3.5 clocks, OVF set) and in the last integration clock. It also checks the reading's length, 79 clocks in the 500 kHz mode and 143 in the 250 kHz mode between two VALID pulses with START held high, and 80 and 144 from the edge that samples START. It prints `unknown_outputs`, `reset_failures`, `overload_failures`, the cycles and output bits checked, and the reading lengths. |
+| `flow` | `rtl/sensor_ctrl.sv` through the kit's stock ORFS flow with `flow/config.mk` and `flow/constraint.sdc` (CLK at 32 MHz, 5% derate, the platform's slow and fast Liberty), then the kit's KLayout deck (main, antenna and density sets) on the final GDS, no corners. It prints `setup_slack_ns` and `hold_slack_ns`, each the worst of both Liberty corners, and `violations`, the sum of routing DRC violations, antenna-violating nets and KLayout markers. The global density rules are named in the output and not counted, because they are judged over the whole chip. It also prints each corner's slacks, the cell and flip-flop counts and the areas. |
 
 Every deck that resolves a comparator decision runs at reltol 1e-5. The whole-core
 readings run at 3e-3 to fit CI. Run again at 3e-4, the quiet and off-LO readings returned
@@ -266,16 +301,13 @@ the run of commit 921ffca (63 minutes 40 seconds).
 | `make test` | The controller, the layouts and the pytest tests, then `signoff run` on every configuration in `signoff/`. This is what CI runs. |
 | `make sense` | One reading set of the whole core at the typical corner (`CORNER=` picks another). |
 | `make iq-angle` | The on-LO vector angle from the IF currents of both mixers, with the window at full code, in 30 ns (`benches/iq_angle.sp`). It uses the header and cells of a `make sense` run at the same `CORNER`; `TONE_PHASE=` and `IREF=` set the RF phase and the bias current. |
-| `make layout`, `make layout-png` | The GDS of wdac and mixer under `build/layout/`, and their pictures in `doc/`. |
+| `make layout`, `make layout-png` | The GDS of wdac and mixer under `build/layout/`, drawn again when `layout/draw.py` is newer, and their pictures in `doc/`. |
 | `make crossings` | The shortest bench of each block at the crossed corners (`doc/crossings.rst`), outside CI. |
 | `make offset-corners` | The offset bench at the slow and fast corners with the 250 kHz mode added, on the first `OFFSET_SAMPLES` samples (10 unless set). |
 | `make offset-slow` | The offset bench with the 250 kHz mode added, 10 samples at typical. |
-
-The project needs `signoff`, the sign-off command installed on the design machines, with
-ngspice 45 (OSDI and d_cosim with Icarus), Icarus Verilog, KLayout, Magic and Netgen, and
-the IHP SG13G2 PDK under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed
-off. A run that ends in SIGNOFF OPEN has failures that are all listed in `signoff/pending`
-with their reasons.
+| `make logic` | The logic bench's two Icarus testbenches of the controller by themselves, in `build/logic/`, in about 20 s. |
+| `make controller-smoke` | One reading of the compiled controller in ngspice d_cosim against a comparator stand-in, which prints PASS or FAIL on its codes (90 and 165) and its 2 us integration. |
+| `make flow`, `make flow-png` | The controller through the kit's stock OpenROAD flow and KLayout DRC in `build/flow/`, about 7 minutes on two cores, with the figures of the `flow` bench, and the picture of the routed controller in `doc/controller.png`. |
 
 ## Layout of the repository
 
@@ -284,6 +316,7 @@ with their reasons.
 | `cells/` | One SPICE subcircuit per block, and `sensor_core.sp`, the top-level netlist that instantiates them |
 | `layout/` | The KLayout script that draws wdac and mixer from the PDK's PCells, and the picture script |
 | `rtl/` | The controller in SystemVerilog and its d_cosim wrapper |
+| `flow/` | The controller's ORFS configuration, constraints and run script, and the script of its picture |
 | `benches/` | Block benches and the whole-core reading (plain ngspice decks), the controller include for d_cosim, the quadrature LO sources that the reading and `iq_angle` share, and the crossed-corner configuration |
 | `pecan_listen/` | The measurement code and the drivers of the `sense`, `offset` and `comparator_offset` command benches |
 | `signoff/` | The configurations, the copies of the locked limits and the pending list |
