@@ -108,7 +108,8 @@ not faults of the plan's budgets but of its sequence or its assumptions.
        integration has ended and does not set OVF.
      - moderate
      - The controller also takes SAT during the first three convert clocks.
-     - not simulated yet; the controller bench is still to come
+     - The overload bench of ``logic`` raises SAT in the last integration clock and checks
+       that OVF is set.
    * - After an overflowed reading, back to back, SAT must fall within about 3 clocks of
        RS_N falling, or the next reading sets OVF at its first integration clock.
      - moderate
@@ -214,3 +215,55 @@ Its findings, most serious first, with the fix and what covers each.
      - The CPU minutes of every bench and the wall time of the whole run, recorded with
        each landing. The clean-clone run of commit a15817d, with the extracted blocks in every
        reading, took 57 minutes on 8 cores, 303 CPU minutes of them in the 12 readings.
+
+Review of the drawn core
+------------------------
+
+The landing with the wdac and mixers drawn and every reading on their extracted netlists
+(commit 81b9645) was reviewed by reading it, with short block runs and whole-core readings
+of its own. The findings on the controller and on a new user's first run are below. The
+others (the first-step error of ``cdac_settle``, the offset sum, power at a 1 GHz LO, the
+RF phase of ``iq_balance``, the two comparator decks and the gain across the LO band) are
+still open and are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - OVF could not rise at the locked corners. The deepest IF drop is about 0.5 V
+       against a 0.6 V threshold, so a 0 dBm tone read 119 LSB at typical, 2.9 dB under
+       linear, with OVF low.
+     - moderate
+     - The controller also raises OVF when (I - 128)² + (Q - 128)² exceeds 6400 (80 LSB),
+       the input 1 dB compression point at slow and fast from whole-core readings at -20 to
+       0 dBm (``doc/overload.rst``). A level under 127² covers every clipped code at any
+       phase.
+     - ``logic_overload`` of the ``logic`` bench (levels every 45 degrees, the edge at every
+       code, clipped codes, SAT latency), and ``sat_stop_latency`` and ``sat_stop_flag`` of
+       ``sat_stop``, in which one overdriven IF node ends the integration through the
+       controller at every corner (INT falls 2.67, 3.20 and 3.16 clocks after SAT at
+       typical, slow and fast, OVF set).
+   * - ``make sense`` failed on a fresh clone in two seconds with no word of ``make
+       layout``, then printed nothing for 30 minutes, and a typo in a ``.param`` line ran as
+       another number.
+     - serious
+     - ``sense`` builds the controller and both layouts, prints its run folder and a
+       progress line every minute, and stops every reading when one echoes a parameter
+       other than the one asked, quoting the first error line of its log. The README gives
+       the set-up and the run times.
+     - ``tests/test_sense_watch.py`` (a log with a changed parameter, one with no echo, a
+       good one). On a fresh clone with an empty HOME the first progress line came 71.5 s
+       after ``make sense`` started, and ``-1O``, ``501.25MHz`` and ``-10 -3`` each stopped
+       the readings within 10 s.
+   * - The controller runs on VDDD, and no level shift sits between it and the analog
+       drivers on VDDA. With VDDD 0.24 V under VDDA about 60 PMOS see 0.24 V of VSG.
+     - minor
+     - None needed. An on-LO reading at tt, 27 C and VDDA 1.32 V read 164/98 with VDDD at
+       1.08 V and with VDDD at 1.32 V, with the top-plate differences within 0.022 mV, and
+       drew 431.0 against 430.6 uW from VDDA. The supply relation that was run is
+       VDDD from 1.08 V up to VDDA.
+     - Whole-core readings by hand outside CI, extracted core, cells of commit 81b9645.

@@ -50,7 +50,7 @@ Wall times on the 8 cores of a design machine:
 
 | Command | Wall time |
 |---|---|
-| `make test` | About 75 minutes. The last clean-clone CI run took 70 minutes 14 seconds, and the controller's flow (319 s on two cores) comes on top. |
+| `make test` | About 75 minutes. The last clean-clone CI run took 70 minutes 14 seconds, and the controller's flow (5.5 to 8.5 minutes on two cores) and the `sat_stop` bench (about 6 CPU minutes a corner) come on top. |
 | `make sense` | About 30 minutes at the typical corner, with five readings side by side at about 26 CPU minutes each. |
 
 `make sense` builds the controller and draws the layouts when they are missing or older
@@ -154,6 +154,32 @@ The crossed corners of the specification's ranges are in `doc/crossings.rst`. Th
 threshold leaves its rows at six crossings, counting mismatch samples, and the first-step
 error of `cdac_settle` at three, all at 1.08 V. Both are listed in `signoff/pending`.
 
+### Controller
+
+The controller's rows come from `make flow` and `make logic` on `rtl/sensor_ctrl.sv` of
+commit 39c0b72, with the overload level at 6400 LSB² (80 LSB). The flow is the kit's stock
+ORFS flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5% derate on
+cell and net delays, and it took 5.5 to 8.5 minutes on two cores in our runs.
+
+| Row | Limit | Figure |
+|---|---|---|
+| logic_setup_slack | at least 0 ns | 1.816 (slow), 2.936 (fast) |
+| logic_hold_slack | at least 0 ns | 0.288 (slow), 0.122 (fast) |
+| logic_violations | at most 0 | 0 routing DRC, 0 antenna, 0 KLayout markers |
+| logic_reset | at most 0 | 0 unknown output bits in 179,416 clocks (25,835,832 bits) |
+| logic_reset_checks | at most 0 | 0 |
+| logic_overload | at most 0 | 0 failed of 5,170 checks |
+
+The routed controller has 935 cells and 103 flip-flops, 13,185 um² of cells on a die of
+40,369 um². The KLayout deck also reports the seven global density rules (AFil.g, GFil.g,
+M1.j to M5.j), which are judged over the whole chip and are not counted. The overload level
+and the saturated readings behind it are in `doc/overload.rst`, and `sat_stop` shows SAT
+ending an integration through the controller at every corner (INT falls 2.67, 3.20 and 3.16
+clocks after SAT at typical, slow and fast, OVF set, `signoff sim` on the deck of commit
+1b86d7b).
+
+![routed controller](doc/controller.png)
+
 ### Drawn blocks
 
 | Figure | wdac | mixer |
@@ -210,7 +236,8 @@ and block bench of `signoff/sensor.toml` simulates the extracted netlists.
 | `wdac_feedthrough` (in `signoff/wdac.toml`) | Bias, wdac_rf and the drawn wdac, AC from a 50 ohm RF source: the code-0 FP-FN feedthrough over one slice's signal at 0.5 and 1.0 GHz, in slice equivalents. |
 | `mixer_mirror` (in `signoff/mixer.toml`) | The drawn mixer with folding-diode fingers and the cascode replica written in the deck: k, the IF current over the folding-diode current, with the IF at VDDA. |
 | `sat_recovery` | Both arrays and the detector after an overflowed reading: the time from RS_N falling to SAT low. |
-| `logic` | The controller's two Icarus testbenches, no corners. The reset test (`benches/controller_reset_tb.sv`) starts a reading in each mode and asserts RST_N at every clock of it, from the edge that samples START to the one after VALID (82 clocks at 500 kHz, 146 at 250 kHz), at the rising edge, the falling edge and 0.37 and 0.81 of a period after the rising edge, and holds it for one to three clocks. On both edges of every clock it counts the output bits that are X or Z, and under reset it compares the outputs with their reset values (all low but BIF). After each release the outputs must be idle and a full reading must return the codes of a comparator stand-in. The controller sets OVF when SAT ended the integration or when (I - 128)² + (Q - 128)² of the codes exceeds `OVERLOAD_LEVEL` in `rtl/sensor_ctrl.sv`, 8100 LSB² (90 LSB) until transistor readings at the worst corner set it. The overload bench (`benches/controller_overload_tb.sv`) forces the comparators so that the SAR settles on chosen codes and checks OVF against the controller's own level: vectors just inside and just beyond the level every 45 degrees in the 500 kHz mode and at 0, 45 and 90 degrees in the 250 kHz mode, the last code inside and the first beyond at every code of either component, clipped codes, and SAT raised at three phases of a clock in mid-integration (INT low and T at 0 within 2.5 to 3.5 clocks, OVF set) and in the last integration clock. It also checks the reading's length, 79 clocks in the 500 kHz mode and 143 in the 250 kHz mode between two VALID pulses with START held high, and 80 and 144 from the edge that samples START. It prints `unknown_outputs`, `reset_failures`, `overload_failures`, the cycles and output bits checked, and the reading lengths. |
+| `sat_stop` | The whole core with the controller in d_cosim, the LO static and no RF, and 20 uA more drawn from IFIP by a bench mirror while INT is high. It prints the IF drop at which SAT rises, the clocks from SAT to INT falling and to window code 0, the drop at the sampling instant, OVF and the I code. |
+| `logic` | The controller's two Icarus testbenches, no corners. The reset test (`benches/controller_reset_tb.sv`) starts a reading in each mode and asserts RST_N at every clock of it, from the edge that samples START to the one after VALID (82 clocks at 500 kHz, 146 at 250 kHz), at the rising edge, the falling edge and 0.37 and 0.81 of a period after the rising edge, and holds it for one to three clocks. On both edges of every clock it counts the output bits that are X or Z, and under reset it compares the outputs with their reset values (all low but BIF). After each release the outputs must be idle and a full reading must return the codes of a comparator stand-in. The controller sets OVF when SAT ended the integration or when (I - 128)² + (Q - 128)² of the codes exceeds `OVERLOAD_LEVEL` in `rtl/sensor_ctrl.sv`, 6400 LSB² (80 LSB), the input 1 dB compression point at slow and fast (`doc/overload.rst`). The overload bench (`benches/controller_overload_tb.sv`) forces the comparators so that the SAR settles on chosen codes and checks OVF against the controller's own level: vectors just inside and just beyond the level every 45 degrees in the 500 kHz mode and at 0, 45 and 90 degrees in the 250 kHz mode, the last code inside and the first beyond at every code of either component, clipped codes, and SAT raised at three phases of a clock in mid-integration (INT low and T at 0 within 2.5 to 3.5 clocks, OVF set) and in the last integration clock. It also checks the reading's length, 79 clocks in the 500 kHz mode and 143 in the 250 kHz mode between two VALID pulses with START held high, and 80 and 144 from the edge that samples START. It prints `unknown_outputs`, `reset_failures`, `overload_failures`, the cycles and output bits checked, and the reading lengths. |
 | `flow` | `rtl/sensor_ctrl.sv` through the kit's stock ORFS flow with `flow/config.mk` and `flow/constraint.sdc` (CLK at 32 MHz, 5% derate, the platform's slow and fast Liberty), then the kit's KLayout deck (main, antenna and density sets) on the final GDS, no corners. It prints `setup_slack_ns` and `hold_slack_ns`, each the worst of both Liberty corners, and `violations`, the sum of routing DRC violations, antenna-violating nets and KLayout markers. The global density rules are named in the output and not counted, because they are judged over the whole chip. It also prints each corner's slacks, the cell and flip-flop counts and the areas. |
 
 Every deck that resolves a comparator decision runs at reltol 1e-5. The whole-core
@@ -307,18 +334,18 @@ the run of commit 921ffca (63 minutes 40 seconds).
 | `make offset-slow` | The offset bench with the 250 kHz mode added, 10 samples at typical. |
 | `make logic` | The logic bench's two Icarus testbenches of the controller by themselves, in `build/logic/`, in about 20 s. |
 | `make controller-smoke` | One reading of the compiled controller in ngspice d_cosim against a comparator stand-in, which prints PASS or FAIL on its codes (90 and 165) and its 2 us integration. |
-| `make flow`, `make flow-png` | The controller through the kit's stock OpenROAD flow and KLayout DRC in `build/flow/`, about 7 minutes on two cores, with the figures of the `flow` bench, and the picture of the routed controller in `doc/controller.png`. |
+| `make flow`, `make flow-png` | The controller through the kit's stock OpenROAD flow and KLayout DRC in `build/flow/`, 5.5 to 8.5 minutes on two cores, with the figures of the `flow` bench, and the picture of the routed controller in `doc/controller.png`. |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit per block, and `sensor_core.sp`, the top-level netlist that instantiates them |
-| `layout/` | The KLayout script that draws wdac and mixer from the PDK's PCells, and the picture script |
+| `layout/` | The KLayout script that draws wdac and mixer from the PDK's PCells, and the script of the pictures of wdac, mixer and the routed controller |
 | `rtl/` | The controller in SystemVerilog and its d_cosim wrapper |
-| `flow/` | The controller's ORFS configuration, constraints and run script, and the script of its picture |
-| `benches/` | Block benches and the whole-core reading (plain ngspice decks), the controller include for d_cosim, the quadrature LO sources that the reading and `iq_angle` share, and the crossed-corner configuration |
-| `pecan_listen/` | The measurement code and the drivers of the `sense`, `offset` and `comparator_offset` command benches |
+| `flow/` | The controller's ORFS configuration, constraints and run script |
+| `benches/` | Block benches and the whole-core reading (plain ngspice decks), the controller's Icarus testbenches, the controller include for d_cosim, the quadrature LO sources that the reading and `iq_angle` share, and the crossed-corner configuration |
+| `pecan_listen/` | The measurement code and the drivers of the `sense`, `offset`, `comparator_offset`, `logic` and `flow` command benches |
 | `signoff/` | The configurations, the copies of the locked limits and the pending list |
-| `doc/` | Design review, design failures, crossed corners, offset at the corners, layout pictures |
+| `doc/` | Design review, design failures, crossed corners, offset at the corners, overload, layout pictures |
 | `tests/` | pytest tests, with their own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
