@@ -22,8 +22,8 @@ VBENCH vbench 0 {vdd}
 IBIAS vbench ibias 10u
 
 * NO RF, LO STATIC, 50 OHM
-* A static LO keeps the run short. Each quad then passes one folding node to each IF
-* node, so the common-mode current is that of a running LO.
+* A static LO keeps the run short, and each IF node still carries the mirrored current of
+* one folding node.
 RRF rf 0 50
 VLOHIGH lohigh_s 0 {vdd}
 RLOIP lohigh_s loip 50

@@ -50,7 +50,7 @@ Wall times on the 8 cores of a design machine:
 
 | Command | Wall time |
 |---|---|
-| `make test` | About 75 minutes. The last clean-clone CI run took 70 minutes 14 seconds, and the controller's flow (5.5 to 8.5 minutes on two cores) and the `sat_stop` bench (about 6 CPU minutes a corner) come on top. |
+| `make test` | About 46 minutes, as in the last clean-clone CI run (commit ef4b22f). |
 | `make sense` | About 30 minutes at the typical corner, with five readings side by side at about 26 CPU minutes each. |
 
 `make sense` builds the controller and draws the layouts when they are missing or older
@@ -71,7 +71,8 @@ has failures that are all listed in `signoff/pending` with their reasons. `make 
 
 Every reading and block bench simulates the extracted netlists of the drawn wdac and mixer,
 and the other blocks as schematics. The extracted columns come from the clean-clone run of
-`.ci/run` on commit 4e06ac7 (see CI time below). The schematic columns come from
+`.ci/run` on commit 4e06ac7, and the run of commit ef4b22f gave the same figures (see CI
+time below). The schematic columns come from
 `signoff sim` on commit 64e3325, with the wdac and mixer as schematics and their main wire
 loads estimated, before the keeper slice and the comparator's new latch, so they show the
 drawing's effect together with those two changes. No figure here comes from the model, which
@@ -83,7 +84,7 @@ is not built yet.
 | function_typical, function: tone_lsb | 40 to 120 at typ, 32 to 127 | 60.828 | 64.661 | 52.202 | 50.931 | 53.038 | 42.059 |
 | function_flags: flags | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | rejection: reject_db | at least 26 dB | 35.68 | 30.19 | 34.35 | 31.13 | 34.49 | 32.48 |
-| reject_analog_db (diagnostic) |  | 32.74 | 32.52 | 32.93 | 33.04 | 32.48 | 33.46 |
+| reject_analog_db (diagnostic) |  | 32.74 | 32.52 | 32.93 | 33.04 | 32.48 | 33.47 |
 | supply_ripple: ripple_lsb | at most 2 LSB | 0 | 0 | 0 | 0 | 0 | 0 |
 | power: power_uw | at most 400 uW at typ | 339.4 | 289.8 (not judged) | 398.7 (not judged) | 377.5 | 320.3 (not judged) | 440.2 (not judged) |
 | iq_balance: iq_ratio | at least 0.7 | 0.955 | 0.82 | 0.738 | 0.946 | 0.974 | 0.541 (missed, listed) |
@@ -297,29 +298,34 @@ average of 7 to 10 on the 8 cores. The cheaper readings ran four side by side in
 
 ### CI time
 
-The clean-clone run of `.ci/run` on commit 4e06ac7 took 70 minutes 14 seconds on the 8 cores
-(535.2 CPU minutes of user time), with the extracted wdac and mixers in every reading and no
-other simulation on the machine. It ended in SIGNOFF PASS for `signoff/mixer.toml` and
-`signoff/wdac.toml`, and in SIGNOFF OPEN for `signoff/sensor.toml`, whose one failing row,
-iq_balance at fast, is listed. The Results tables above come from this run. CPU minutes by
-bench, read from the processes' CPU time every 5 s:
+The clean-clone run of `.ci/run` on commit ef4b22f, with an empty HOME and nothing else
+running on the machine, took 46 minutes on the 8 cores (2,758 s). It ended in SIGNOFF PASS
+for `signoff/mixer.toml` and `signoff/wdac.toml`, and in SIGNOFF OPEN for
+`signoff/sensor.toml`, whose failing rows are all listed in `signoff/pending`: iq_balance at
+fast, and the rows of the model and of the controller bench around it, which are not built
+yet. Its sense codes and figures at every corner, and the worst value and range of every
+block row, are those of the run of commit 4e06ac7, which took 70 minutes 14 seconds on
+another machine of the same kind. CPU minutes by bench,
+read from the processes' CPU time every 5 s (344.5 in all):
 
 | Bench | CPU minutes |
 |---|---|
-| `sense`, 15 readings | 396.4 (26.4 a reading) |
-| `offset`, 10 samples | 70.5 (7.1 a sample) |
-| `wdac_gain`, 3 corners | 25.2 |
-| `if_common_mode`, 3 corners of 9 supply and temperature points | 8.3 |
-| `comparator_offset`, 10 samples | 7.1 |
-| `wdac_headroom` | 6.8 |
-| `cdac_settle` | 6.2 |
-| `comparator_kickback` | 5.5 |
-| `lo_buffer` | 2.5 |
-| `comparator_decision`, `satdet_threshold`, `sat_recovery` | 1.1 |
-| `signoff/mixer.toml` and `signoff/wdac.toml` (DRC, LVS, extraction, rows) | under 1 |
+| `sense`, 15 readings | 248.5 (16.6 a reading) |
+| `offset`, 10 samples | 52.9 (5.3 a sample) |
+| `wdac_gain`, 3 corners | 11.5 |
+| `sat_stop`, 3 corners | 9.8 |
+| `if_common_mode`, 3 corners of 9 supply and temperature points | 4.2 |
+| `flow` | 3.9 sampled; `make flow` alone took 6.8 (409 s) |
+| `comparator_offset`, 10 samples | 2.9 |
+| `wdac_headroom` | 2.7 |
+| `cdac_settle` | 2.2 |
+| `comparator_kickback` | 2.2 |
+| `lo_buffer` | 1.0 |
+| `comparator_decision`, `satdet_threshold`, `sat_recovery`, `logic` | 0.5 |
+| `signoff/mixer.toml` and `signoff/wdac.toml` (DRC, LVS, extraction, rows), pytest | about 2 |
 
-The fifth reading of `sense` added about 80 CPU minutes and 7 minutes of wall time against
-the run of commit 921ffca (63 minutes 40 seconds).
+The flow's many short tool runs are partly missed by a 5 s sample, so its line is a lower
+bound.
 
 ## Use
 
