@@ -304,8 +304,7 @@ for `signoff/mixer.toml` and `signoff/wdac.toml`, and in SIGNOFF OPEN for
 `signoff/sensor.toml`, whose failing rows are all listed in `signoff/pending`: iq_balance at
 fast, and the rows of the model and of the controller bench around it, which are not built
 yet. Its sense codes and figures at every corner, and the worst value and range of every
-block row, are those of the run of commit 4e06ac7, which took 70 minutes 14 seconds on
-another machine of the same kind. CPU minutes by bench,
+block row, are those of the run of commit 4e06ac7, which took 70 minutes 14 seconds. CPU minutes by bench,
 read from the processes' CPU time every 5 s (344.5 in all):
 
 | Bench | CPU minutes |
