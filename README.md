@@ -314,7 +314,7 @@ read from the processes' CPU time every 5 s (344.5 in all):
 | `wdac_gain`, 3 corners | 11.5 |
 | `sat_stop`, 3 corners | 9.8 |
 | `if_common_mode`, 3 corners of 9 supply and temperature points | 4.2 |
-| `flow` | 3.9 sampled; `make flow` alone took 6.8 (409 s) |
+| `flow` | 3.9 sampled; `make flow` alone took 6.8 (409 s) with the overload level at its first value of 8100 |
 | `comparator_offset`, 10 samples | 2.9 |
 | `wdac_headroom` | 2.7 |
 | `cdac_settle` | 2.2 |
