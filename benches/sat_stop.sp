@@ -38,7 +38,7 @@ RLOQN 0 loqn 50
 * like the mixer's own.
 BOVERREF vdda overdrive_gate i={overdrive_current/2}*(1 + tanh(20*(v(int)/vddd - 0.5)))
 XMOVERREF overdrive_gate overdrive_gate 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XMOVER xcore.ifip overdrive_gate 0 0 sg13_lv_nmos w=2u l=1u ng=1
+XMOVER xcore.ifip overdrive_gate 0 0 sg13_lv_nmos w=2u l=1u ng=1  ; same as its reference, so it copies overdrive_current
 
 * CLOCK AND CONTROLS, 50 OHM, 100 PS EDGES
 BCLK clk_s 0 v={vddd/2}*(1 + tanh({clock_sharpness}*sin({two_pi/clock_period}*(time - ({clock_delay + clock_edge/2})))))

@@ -160,7 +160,8 @@ error of `cdac_settle` at three, all at 1.08 V. Both are listed in `signoff/pend
 The controller's rows come from `make flow` and `make logic` on `rtl/sensor_ctrl.sv` of
 commit 39c0b72, with the overload level at 6400 LSB² (80 LSB). The flow is the kit's stock
 ORFS flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5% derate on
-cell and net delays, and it took 5.5 to 8.5 minutes on two cores in our runs.
+cell and net delays, and it took 5.5 to 9.5 minutes on two cores in our runs, the longest
+beside the readings of a CI run.
 
 | Row | Limit | Figure |
 |---|---|---|
@@ -339,7 +340,7 @@ bound.
 | `make offset-slow` | The offset bench with the 250 kHz mode added, 10 samples at typical. |
 | `make logic` | The logic bench's two Icarus testbenches of the controller by themselves, in `build/logic/`, in about 20 s. |
 | `make controller-smoke` | One reading of the compiled controller in ngspice d_cosim against a comparator stand-in, which prints PASS or FAIL on its codes (90 and 165) and its 2 us integration. |
-| `make flow`, `make flow-png` | The controller through the kit's stock OpenROAD flow and KLayout DRC in `build/flow/`, 5.5 to 8.5 minutes on two cores, with the figures of the `flow` bench, and the picture of the routed controller in `doc/controller.png`. |
+| `make flow`, `make flow-png` | The controller through the kit's stock OpenROAD flow and KLayout DRC in `build/flow/`, 5.5 to 9.5 minutes on two cores, with the figures of the `flow` bench, and the picture of the routed controller in `doc/controller.png`. |
 
 ## Layout of the repository
 
