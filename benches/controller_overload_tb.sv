@@ -45,17 +45,6 @@ module controller_overload_tb;
   always @(posedge INT) int_rise_time = $realtime;
   always @(posedge EN_N) integration_clocks = ($realtime - int_rise_time) / PERIOD;
 
-  // CHECKS
-  int checks = 0, failures = 0;
-
-  task automatic check(input bit pass, input string what);
-    checks++;
-    if (!pass) begin
-      failures++;
-      $display("FAIL %s", what);
-    end
-  endtask
-
   function automatic int power(input int code_i, input int code_q);
     return (code_i - 128) * (code_i - 128) + (code_q - 128) * (code_q - 128);
   endfunction
@@ -70,26 +59,9 @@ module controller_overload_tb;
     return rounded < 0 ? 0 : rounded > 255 ? 255 : rounded;
   endfunction
 
-  // READING
-  // Inputs change on falling edges. latency counts the clocks from the rising
-  // edge that samples START to the one that raises VALID.
-  int latency;
-
   task automatic reading(input logic slow, input int code_i, input int code_q);
-    @(negedge CLK);
-    FW_SEL   = slow;
-    target_i = code_i;
-    target_q = code_q;
-    repeat (2) @(negedge CLK);
-    START = 1'b1;
-    @(negedge CLK);
-    START   = 1'b0;
-    latency = 0;
-    while (VALID !== 1'b1 && latency < READING_LIMIT) begin
-      @(negedge CLK);
-      latency++;
-    end
-    check(VALID === 1'b1, $sformatf("no VALID within %0d clocks", READING_LIMIT));
+    start_reading(slow, code_i, code_q);
+    wait_valid("reading");
   endtask
 
   task automatic level_case(input logic slow, input int code_i, input int code_q, input string name);

@@ -23,7 +23,7 @@ module controller_reset_tb;
   // values are judged on edges after RST_N fell.
   bit      checking = 1'b0;
   realtime reset_time;
-  int      cycles = 0, bits = 0, unknown = 0, failures = 0;
+  int      cycles = 0, bits = 0, unknown = 0;
 
   always @(CLK)
     if (checking) begin
@@ -38,42 +38,13 @@ module controller_reset_tb;
       end
     end
 
-  task automatic check(input bit pass, input string what);
-    if (!pass) begin
-      failures++;
-      $display("FAIL %s", what);
-    end
-  endtask
 
   function automatic bit beyond(input int code_i, input int code_q);
     return (code_i - 128) * (code_i - 128) + (code_q - 128) * (code_q - 128) > dut.OVERLOAD_LEVEL;
   endfunction
 
-  // READING
-  // Inputs change on falling edges, and START is high for one rising edge,
-  // where start_reading returns. latency counts the clocks from that edge to
-  // the one that raises VALID.
-  int latency;
-
-  task automatic start_reading(input logic slow, input int code_i, input int code_q);
-    @(negedge CLK);
-    FW_SEL   = slow;
-    target_i = code_i;
-    target_q = code_q;
-    repeat (2) @(negedge CLK);
-    START = 1'b1;
-    START <= #(PERIOD) 1'b0;
-    @(posedge CLK);
-  endtask
-
   task automatic finish_reading(input int code_i, input int code_q, input string name);
-    latency = 0;
-    @(negedge CLK);
-    while (VALID !== 1'b1 && latency < READING_LIMIT) begin
-      @(negedge CLK);
-      latency++;
-    end
-    check(VALID === 1'b1, $sformatf("%s: no VALID within %0d clocks", name, READING_LIMIT));
+    wait_valid(name);
     check(CODE_I === 8'(code_i) && CODE_Q === 8'(code_q),
           $sformatf("%s: codes %0d %0d, not %0d %0d", name, CODE_I, CODE_Q, code_i, code_q));
     check(OVF === beyond(code_i, code_q), $sformatf("%s: OVF %b", name, OVF));

@@ -416,9 +416,10 @@ squared the decided codes directly took 962 cells and put both multipliers behin
 comparator inputs. The controller now holds a constant table of the level's edge, the
 smallest distance of Q from 128 beyond the level at each distance of I, indexed by the
 seven decided bits of DI, and CMPI and CMPQ only select between the two outcomes of each
-LSB. It maps to 530 cells. OpenSTA on the slow library, with CMPI and CMPQ arriving 26.5 ns after the
-rising edge (CLKC rises at the falling edge and the comparator row allows 10 ns), gives
-1.6 ns from CMPI to OVF against 0.3 ns to DI. This was not run through the stock flow.
+LSB. With the level at 8100 it maps to 530 cells. OpenSTA on the slow library, with CMPI
+and CMPQ arriving 26.5 ns after the rising edge (CLKC rises at the falling edge and the
+comparator row allows 10 ns), gives 1.6 ns from CMPI to OVF against 0.3 ns to DI. With
+the level at 6400 the stock flow later closed with 1.816 ns of setup slack at slow.
 
 A clipped-code term that no case could reach
 --------------------------------------------
@@ -462,12 +463,14 @@ of wide metal. This is not fixed in the block.
 An ideal bench current through the sampling instant
 ---------------------------------------------------
 
-The first ``sat_stop`` bench drew its extra 12 uA from IFIP with an ideal current source
-that stayed on after the integration. Once EN_N rose, the top plates floated and IFIP saw
-only the series capacitance of its array, so the source pulled the node to -0.04 V at
-typical and -0.08 V at slow before the bottom plates left IF, forward-biasing junctions
-that no mixer current could reach. The codes were still those of the frozen charge, but the
-drop that the bench printed at INT falling (1.02 V) described the bench, not the circuit.
-The extra current now comes from a bench mirror of two kit NMOS whose reference follows
-INT, and its output device leaves saturation near ground as the mixer's own does. The
-bench prints the drop at the sampling instant (EN_N rising) instead.
+The first ``sat_stop`` bench drew its extra current from IFIP with an ideal source. Left
+on at 12 uA after the integration, it held IFIP at 0.175 V when INT fell at typical. Gated
+by INT at 20 uA, it still pulled for the half clock between EN_N rising and INT falling,
+when the top plates float and IFIP sees only the series capacitance of its array, and IFIP
+fell to -0.04 V at typical and -0.08 V at slow, forward-biasing junctions that no mixer
+current could reach. The codes were still those of the frozen charge, but the drop printed
+at INT falling (1.02 to 1.27 V) described the bench, not the circuit. These were ``signoff
+sim`` runs of the working deck, the first at typical and the second at the three corners,
+not kept. The extra current now comes from a bench mirror of two kit NMOS whose reference
+follows INT, and its output device leaves saturation near ground as the mixer's own does.
+The bench prints the drop at the sampling instant (EN_N rising) instead.

@@ -125,5 +125,5 @@ at every locked corner.
      - 1, 0
 
 These come from ``signoff sim`` of the bench at the three corners, with the deck and cells of
-commit 1b86d7b. At the sampling instant IFIP sits 0.51, 0.40 and 0.61 V above ground at
+commit 1b86d7b, and the clean-clone CI run of commit ef4b22f printed the same figures. At the sampling instant IFIP sits 0.51, 0.40 and 0.61 V above ground at
 typical, slow and fast. Each run took about 6 CPU minutes.
