@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 LAYOUTS := build/layout/wdac.gds build/layout/mixer.gds
 
-.PHONY: all sense iq-angle offset-slow offset-corners controller-smoke logic crossings test pytest lock clean layout layout-png flow flow-png
+.PHONY: all sense iq-angle offset-slow offset-corners quiet-samples controller-smoke logic crossings test pytest lock clean layout layout-png flow flow-png
 
 all: rtl
 
@@ -19,7 +19,7 @@ sense: rtl $(LAYOUTS)
 # On-LO vector angle from the IF currents of both mixers, with the window at full code.
 # It takes the corner header and cells of a sense run at CORNER (make sense first).
 ANGLE_RUN = $(SENSE_RUN)
-TONE_PHASE ?= 93
+TONE_PHASE ?= 100
 IREF ?= 10u
 iq-angle:
 	@test -f $(ANGLE_RUN)/cells.spice || { echo "iq-angle: $(ANGLE_RUN)/cells.spice is missing; run make sense CORNER=$(CORNER)"; exit 1; }
@@ -56,6 +56,13 @@ OFFSET_SAMPLES ?= 10
 OFFSET_JOBS ?= 3
 offset-corners:
 	OFFSET_MODES=500k,250k signoff sim signoff/sensor.toml offset --corner slow_1p08V_0C,fast_1p32V_85C --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) --out build/offset_corners
+
+# Whole-core no-input readings over mismatch samples at the fast corner, about 20 CPU minutes
+# a sample
+QUIET_SAMPLES ?= 10
+QUIET_JOBS ?= 4
+quiet-samples: rtl $(LAYOUTS)
+	signoff sim benches/quiet_samples.toml quiet --corner fast_1p32V_85C --samples $(QUIET_SAMPLES) -j $(QUIET_JOBS) --out build/quiet_samples
 
 # Drawn blocks: wdac and mixer from the kit's PCells
 KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

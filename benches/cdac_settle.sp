@@ -125,11 +125,16 @@ let b = abs(supply - v(xdut.platen7)[k])
 let res_msb = (a + b + abs(a - b)) / 2
 
 * FIRST STEP AGAINST CHARGE CONSERVATION
+* The parasitic capacitance on the top plates attenuates the IF difference and the DAC's
+* steps alike, so no code moves by it. The prediction is scaled by the DAC's own MSB step
+* (code 128 to 64) of this run, and the error is the charge lost or gained.
 let k = floor(t_sample / grid)
 let drop_p = supply - v(ifp)[k]
 let drop_n = supply - v(ifn)[k]
 let k = floor(t_msb1 / grid) - 4
-let predicted = drop_p - drop_n + supply / 2048
+let k_msb = floor(t_msb2 / grid) - 4
+let msb_step = abs(vd[k_msb] - vd[k]) / lsb
+let predicted = (drop_p - drop_n + supply / 2048) * msb_step / 64
 let error = (vd[k] - predicted) / lsb
 let common = (v(topp)[k] + v(topn)[k]) / 2
 
@@ -176,6 +181,7 @@ echo "reset_if_mv = $&reset_if"
 echo "reset_top_mv = $&reset_top"
 echo "reset_plate_mv = $&reset_plate"
 echo "first_cm_v = $&common"
+echo "msb_step_lsb = $&msb_step"
 echo "first_error_lsb = $&error"
 echo "t_first_ns = $&t_step1"
 echo "t_msb_ns = $&t_msb"

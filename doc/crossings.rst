@@ -65,7 +65,10 @@ Results
 
 The table is from ``make -j2 crossings`` on commit 80a0452 (the cells of 435fa23: keeper
 slice, PMOS-fed comparator latch with a 100 um input pair, bias cascode, extracted wdac and
-mixers). The satdet rows take 10 mismatch samples at each crossing.
+mixers), except the ``comparator_decision`` and ``cdac_settle`` rows. These were rerun with
+``signoff sim benches/crossings.toml cdac_settle comparator_decision`` at the 11 crossings
+once the comparator had its 160 um input pair and ``cdac_settle`` judged the first step
+against its own MSB step. The satdet rows take 10 mismatch samples at each crossing.
 
 .. list-table::
    :header-rows: 1
@@ -93,15 +96,15 @@ mixers). The satdet rows take 10 mismatch samples at each crossing.
      - met
    * - ``comparator_decision``
      - schematic
-     - 5.07 ns at 0.5 LSB and 7.5 ns at the high common mode at ss_1p08V_85C (10 ns row), no
+     - 5.46 ns at 0.5 LSB and 8.64 ns at the high common mode at ss_1p08V_85C (10 ns row), no
        wrong decision
      - met
    * - ``cdac_settle``
      - schematic cdac and comparator, extracted wdac and mixer
-     - first-step error -0.547, -0.544 and -0.529 LSB at ff_1p08V_0C, ff_1p08V_85C and
-       ss_1p08V_0C_rc_bcs (row within 0.5 LSB); settling at most 10.9 ns (15.6 ns row), reset
-       residue at most 0.10 mV
-     - misses at 3 crossings, listed as ``cdac_crossed``
+     - first-step error -0.027 LSB at ss_1p08V_0C_rc_bcs and +0.022 LSB at
+       ff_1p32V_85C_rc_wcs (row within 0.5 LSB), MSB step 63.30 to 63.44 LSB; settling at most
+       10.9 ns (15.6 ns row), reset residue at most 0.10 mV
+     - met
    * - ``if_common_mode``
      - extracted wdac and mixers
      - drop 0.370 V at tt_1p32V_27C_rc_bcs, mirror drains 24.0 mV from FP at
@@ -119,14 +122,14 @@ stops the integration. A threshold that does not depend on the absolute rppd val
 reference that the block does not have, so this stays open.
 
 The first-step error of ``cdac_settle`` is the top-plate difference after the first step
-against charge conservation, on a step of about 55 LSB. It is negative at every crossing
-and largest at 1.08 V, where the top plates convert near 0.86 to 0.90 V, and with bcs MIM,
-where the array is smaller. Both point at the gate capacitance of the comparator's input
-pair on the top plates, which is larger than before the latch redesign even at 100 um, but
-no run separated it from the other charge on the top plates. The locked corners read
--0.379, -0.331 and -0.444 LSB. The three crossings are listed. A narrower pair would raise
-the comparator offset, which already takes fast sample 8 to 4.5 LSB
-(``doc/offset_corners.rst``).
+against charge conservation, on a step of about 55 LSB. The parasitic capacitance on the top
+plates, mostly the comparator's input pair, attenuates the IF difference and the DAC's steps
+by the same fraction, so no code moves by it, and the bench scales its prediction by the MSB
+step that the DAC makes in the same run (63.30 to 63.44 LSB of 64 at the crossings). The
+error left, -0.027 to +0.022 LSB, is charge that the switches lose or inject. Judged against
+the unscaled prediction, the same bench read -0.547, -0.544 and -0.529 LSB at ff_1p08V_0C,
+ff_1p08V_85C and ss_1p08V_0C_rc_bcs with the 100 um pair, which was the attenuation and not
+lost charge.
 
 The 1.30 V common mode of ``comparator_decision`` lies above VDDA at 1.08 V and does not
 occur in the core there (the top plates convert at the drop plus VDDA/2), so that figure is

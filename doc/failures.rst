@@ -14,8 +14,9 @@ reference diode, and DIBL added about 20 percent even at L = 2 um. The mirror ou
 0.5 um wide while the folding diode was built of 4 um fingers, so narrow-width effects
 changed k by corner. We now build the folding diode of 40 fingers of 1 um and make each
 mirror half one such finger, and the copies of IBIAS that feed the unit-source diode and
-the satdet threshold are 12 percent narrower than the reference. The IF current is now
-4.7, 4.1 and 5.2 uA.
+the satdet threshold were made 12 percent narrower than the reference, which gave an IF
+current of 4.7, 4.1 and 5.2 uA. The unit-source copy later got a cascode of its own and is
+now 5 percent wider than the reference (see the entry on the conversion common mode below).
 
 VG too high, unit sources in triode at the slow corner
 ------------------------------------------------------
@@ -134,7 +135,9 @@ rectangular window. An AC run of bias, wdac_rf and wdac at typical read it as 1.
 equivalents at 0.5 GHz and 3.57 at 1.0 GHz, mostly in quadrature with the slice signal.
 An off PMOS with its source on its drain from RFG to FN, and its mirror from RFR to FP,
 now makes the term common mode. The same AC run crossed zero near a width of 20 um
-(0.41 slice equivalents left at 15.5 um, -1.05 at 31 um), and the cells use 20 um.
+(0.41 slice equivalents left at 15.5 um, -1.05 at 31 um), so the schematic first used
+20 um. The cells now use 15 um, set from the extracted feedthrough (see the entry on the
+neutralisation sized on the schematic below).
 
 Block benches at typical conditions
 -----------------------------------
@@ -253,10 +256,57 @@ LSB (``signoff sim`` of ``cdac_settle``). Over 10 samples the comparator offset 
 
 The narrower pair gives some offset back. Over all 10 samples at slow and fast (``make
 offset-corners`` on commit e3e8e5f) the comparator term reaches 2.6 LSB, and fast sample 8
-reads 4.5 LSB against the 4 LSB limit, with 3.508 LSB summed analog. At the three crossings
-at 1.08 V, ``cdac_first_error`` still reads -0.53 to -0.55 LSB (``doc/crossings.rst``). The
-pair's width now sits between the two rows, and both cases are listed in
-``signoff/pending``.
+reads 4.5 LSB against the 4 LSB limit, with 3.508 LSB summed by magnitude. At the three
+crossings at 1.08 V, ``cdac_first_error`` still read -0.53 to -0.55 LSB. Both cases stood
+in ``signoff/pending`` until the bench was corrected (next entry).
+
+First-step error that was the top-plate attenuation
+---------------------------------------------------
+
+``cdac_settle`` predicted the first step from the IF drops as if the top plates carried no
+parasitic capacitance. The DAC's own MSB step in the same run was short by the same
+fraction (63.52 of 64 LSB at fast with the 100 um pair), and the signal and the DAC share
+that attenuation, so no code moves by it. Most of the -0.444 LSB at fast and of the
+-0.53 to -0.55 LSB at the crossings at 1.08 V was this attenuation, and the narrowing of the
+comparator pair to 100 um (previous entry) traded offset for a bench artefact. The bench
+now prints the MSB step (code 128 to 64) and scales its prediction by it. With the 100 um
+pair the error then reads -0.0005, +0.021 and -0.026 LSB at typical, slow and fast
+(``signoff sim`` of ``cdac_settle``).
+
+The comparator pair is now 160 um a side (80 um2). We ran 120 and 160 um at the three
+corners (``signoff sim`` of ``comparator_offset`` over 10 samples, ``cdac_settle``,
+``comparator_decision`` and ``comparator_kickback``). Over the 60 offsets of both
+comparators the worst was 3.05 mV with 120 um and -2.75 mV with 160 um, against the 3.5 mV
+row. The gain is smaller than the area alone gives, because the latch PMOS and the ramp
+capacitors also reach the input. With 160 um the MSB step is 63.31 to 63.43 LSB, the
+first-step error stays within -0.026 to +0.021 LSB, the decision at the high common mode
+takes 7.55 ns at slow (8.64 ns at ss_1p08V_85C, ``doc/crossings.rst``) against 10 ns, and
+the kickback stays under 5e-4 LSB.
+
+Offset terms summed by magnitude
+--------------------------------
+
+The offset figure took the comparator and mixer terms by magnitude and the worse of both
+relative signs, because their benches measure them apart. The circuit fixes both signs.
+Before the first decision the top plates hold the IF drops with their sign turned
+(TOPP - TOPN = (VDDA - IFP) - (VDDA - IFN) + (code - 127.5) LSB, which ``cdac_settle``
+matches within 0.03 LSB), the comparator output is high once TOPP - TOPN passes its
+threshold, and a high output drops the bit on trial. The returned code is therefore
+floor(127.5 + comparator + mixer), with the comparator threshold and the IF difference
+IFP - IFN each in LSB as their benches print them. Fast sample 8 of ``make offset-corners``
+on commit e3e8e5f was reported at 4.5 LSB (code 123), while its terms (comparator Q -2.444
+LSB, 250 kHz mixer Q +1.065 LSB) give code 126. ``tests/test_offset_code.py`` holds terms of
+both signs near the limit in both orders.
+
+Two decks for one comparator
+----------------------------
+
+The ``comparator_offset`` row read the I comparator alone from
+``benches/comparator_offset.sp`` with the trapezoidal rule, while the offset bench wrote its
+own deck with both comparators and Gear. The Q comparator, which the row never judged, read
+3.35 and -3.15 mV at fast (samples 10 and 8). Both benches now run
+``benches/comparator_offset.sp``, which holds both comparators on their own top plates with
+Gear, and the row takes both.
 
 Dummy pair cut off at the window's peak
 ---------------------------------------

@@ -3,17 +3,6 @@ from pathlib import Path
 
 from . import ngspice, offset
 
-DECK = Path("benches/comparator_offset.sp")
-
-
-def ramp_deck(text, header, netlist, common):
-    """The comparator offset deck with the kit, the cells and the corner's ramp common mode."""
-    title, _, body = text.partition("\n")
-    if not title.strip() or "{ramp_common}" not in body:
-        raise ngspice.SimulationError(f"{DECK} has no title line or no ramp_common")
-    return "\n".join([title, f".include {header}", f".include {netlist}",
-                      f".param ramp_common={common:.4f}", body])
-
 
 def main():
     root = Path.cwd()
@@ -31,14 +20,19 @@ def main():
 
         # RAMP
         folder = Path(work) / "ramp"
-        process, log = ngspice.start(ramp_deck((root / DECK).read_text(), header, netlist, common), folder)
-        result = ngspice.finish(process, log, folder, ["vos_mv"])
+        text = (root / offset.COMPARATOR_DECK).read_text()
+        process, log = ngspice.start(offset.comparator_deck(text, header, netlist, common), folder)
+        result = ngspice.finish(process, log, folder, ["vos_i", "vos_q"])
     except (ngspice.SimulationError, OSError) as error:
         print(f"comparator_offset: {error}", file=sys.stderr)
         return 1
     print(f"if_drop_v = {conditions['drop']:.4f}")
     print(f"ramp_common_v = {common:.4f}")
-    print(f"vos_mv = {result['vos_mv']:.3f}")
+    # The row reads vos_mv over both comparators, printed once for each.
+    print(f"vos_i_mv = {result['vos_i']:.3f}")
+    print(f"vos_q_mv = {result['vos_q']:.3f}")
+    print(f"vos_mv = {result['vos_i']:.3f}")
+    print(f"vos_mv = {result['vos_q']:.3f}")
     return 0
 
 

@@ -82,10 +82,23 @@ def _number(value, name):
     return float(value)
 
 
-def offset_code(offset_lsb):
-    """Code returned with a summed analog offset in LSB; a positive offset lowers the code."""
-    offset_lsb = _number(offset_lsb, "offset")
-    return min(FULL_CODE, max(0, math.floor(MID_SCALE - offset_lsb)))
+# SIGN CHAIN OF THE OFFSET
+# comparator_lsb is the comparator's threshold in LSB: its output is high once TOPP - TOPN
+# passes it (benches/comparator_offset.sp). mixer_lsb is the IF difference IFP - IFN that a
+# mixer's imbalance leaves at the end of the window (pecan_listen.offset.mixer_lsb).
+# 1. Before the first decision the top plates hold the IF drops with their sign turned,
+#    TOPP - TOPN = (VDDA - IFP) - (VDDA - IFN) + (code - 127.5) LSB, as the prediction of
+#    benches/cdac_settle.sp that its run matches within 0.03 LSB.
+# 2. A high comparator output drops the bit on trial (rtl/sensor_ctrl.sv, SAR registers),
+#    so the SAR keeps the largest code with -mixer + code - 127.5 <= comparator.
+# 3. The code is therefore floor(127.5 + comparator + mixer): both terms enter with the sign
+#    that their benches print, and a comparator and a mixer term of opposite signs cancel.
+
+
+def offset_code(comparator_lsb, mixer_lsb):
+    """Code returned with no input, from the comparator and mixer terms with their own signs."""
+    total = _number(comparator_lsb, "comparator term") + _number(mixer_lsb, "mixer term")
+    return min(FULL_CODE, max(0, math.floor(MID_SCALE + total)))
 
 
 def code_distance(code):
@@ -94,14 +107,8 @@ def code_distance(code):
 
 
 def offset_distance(comparator_lsb, mixer_lsb):
-    """Code distance from mid-scale of one path, for either relative sign of the two terms.
-
-    The benches measure the comparator and the mixer apart, so neither the sign of each term
-    on the code nor their relative sign is known. The worst of both signs is taken, which is
-    the case where the two add up and lower the code.
-    """
-    total = abs(_number(comparator_lsb, "comparator term")) + abs(_number(mixer_lsb, "mixer term"))
-    return max(code_distance(offset_code(total)), code_distance(offset_code(-total)))
+    """Code distance from mid-scale of one path."""
+    return code_distance(offset_code(comparator_lsb, mixer_lsb))
 
 
 def worst_offset_distance(comparator_lsb, mixer_lsb):

@@ -200,59 +200,16 @@ def mixer_deck(root, header, netlist, mode, half, chop, if_level):
     return "\n".join(lines)
 
 
-def comparator_deck(root, header, netlist, vdd, common):
-    span = RAMP_MV * 1e-3
-    ramp_end = CLOCK_PERIOD + RAMP_DECISIONS * CLOCK_PERIOD
-    lines = ["comparator offset by a slow ramp"]
-    lines += includes(root, header, netlist)
-    lines += [
-        ".option reltol=1e-5 method=gear",
-        "VDDA vdda 0 {vdd}",
-        "",
-        "* CLOCK",
-        f"VCLK clks 0 pulse(0 {{vdd}} {CLOCK_PERIOD / 2:.6g} 0.2n 0.2n {CLOCK_PERIOD / 2 - 0.2e-9:.6g} {CLOCK_PERIOD:.6g})",
-        "RCLKI clks clki 100",
-        "RCLKQ clks clkq 100",
-        "",
-        "* RAMP ON THE TOP PLATES",
-        f"VINP srcp 0 pwl(0 {common - span / 2:.6f} {CLOCK_PERIOD:.6g} {common - span / 2:.6f} {ramp_end:.6g} {common + span / 2:.6f})",
-        f"VINN srcn 0 pwl(0 {common + span / 2:.6f} {CLOCK_PERIOD:.6g} {common + span / 2:.6f} {ramp_end:.6g} {common - span / 2:.6f})",
-        "",
-        "* BOTH COMPARATORS, EACH ON ITS OWN TOP PLATES AND DRIVING A GATE",
-        "* The paths never share top plates in the core, and kickback through shared",
-        "* plates would make each comparator disturb the other's decision.",
-    ]
-    for path in ("i", "q"):
-        lines += [
-            f"RSP{path} srcp inp{path} 100",
-            f"RSN{path} srcn inn{path} 100",
-            f"CTP{path} inp{path} 0 25.6p",
-            f"CTN{path} inn{path} 0 25.6p",
-        ]
-    lines += [
-        "XCMPI inpi inni clki outi vdda 0 comparator",
-        "XCMPQ inpq innq clkq outq vdda 0 comparator",
-        "XLIN outib outi 0 0 sg13_lv_nmos w=0.5u l=0.13u",
-        "XLIP outib outi vdda vdda sg13_lv_pmos w=1u l=0.13u",
-        "XLQN outqb outq 0 0 sg13_lv_nmos w=0.5u l=0.13u",
-        "XLQP outqb outq vdda vdda sg13_lv_pmos w=1u l=0.13u",
-        "",
-        ".control",
-        "save v(outi) v(outq)",
-        f"tran 2n {ramp_end + CLOCK_PERIOD:.6g}",
-        # The first decision is skipped because OUT starts from the latch's power-up state.
-        f"let period = {CLOCK_PERIOD:.6g}",
-    ]
-    for path in ("i", "q"):
-        lines += [
-            f"let high = (time ge period * 1.5) and (v(out{path}) gt {vdd / 2:.4g})",
-            "let first = vecmin(time * high + 1 * (1 - high))",
-            "let decision = floor(first / period - 0.5) + 0.5",
-            f"let vos_{path} = -{RAMP_MV} + {2 * RAMP_MV} * (decision * period - period) / {RAMP_DECISIONS * CLOCK_PERIOD:.6g}",
-            f'echo "result vos_{path} = $&vos_{path}"',
-        ]
-    lines += ["rusage all", ".endc", ".end", ""]
-    return "\n".join(lines)
+COMPARATOR_DECK = Path("benches/comparator_offset.sp")
+
+
+def comparator_deck(text, header, netlist, common):
+    """The comparator offset deck with the kit, the cells and the corner's ramp common mode."""
+    title, _, body = text.partition("\n")
+    if not title.strip() or "{ramp_common}" not in body:
+        raise ngspice.SimulationError(f"{COMPARATOR_DECK} has no title line or no ramp_common")
+    return "\n".join([title, f".include {header}", f".include {netlist}",
+                      f".param ramp_common={common:.4f}", body])
 
 
 def mixer_lsb(charges, window, vdd, side_cap):
@@ -279,7 +236,7 @@ def combine(comparator_mv, halves, vdd, side_caps, modes=DEFAULT_MODES):
         mixer = {path: first[path] + second[path] for path in ("i", "q")}
         for path in ("i", "q"):
             result[f"mixer_{path}_{mode}_lsb"] = mixer[path]
-            analog = max(analog, abs(comparator[path]) + abs(mixer[path]))
+            analog = max(analog, abs(comparator[path] + mixer[path]))
         worst = max(worst, figures.worst_offset_distance(comparator, mixer))
     unchopped_second = mixer_lsb(halves["500k_second_unchopped"], MODES["500k"][1], vdd, side_caps["500k"])
     first = mixer_lsb(halves["500k_first"], MODES["500k"][1], vdd, side_caps["500k"])
@@ -322,7 +279,8 @@ def main():
 
         # COMPARATORS
         folder = Path(work) / "comparator"
-        process, log = ngspice.start(comparator_deck(root, header, netlist, vdd, common), folder)
+        text = (root / COMPARATOR_DECK).read_text()
+        process, log = ngspice.start(comparator_deck(text, header, netlist, common), folder)
         raw = ngspice.finish(process, log, folder, ["vos_i", "vos_q"])
         comparator_mv = {"i": raw["vos_i"], "q": raw["vos_q"]}
 
@@ -338,7 +296,7 @@ def main():
                                           ["charge_ip", "charge_in", "charge_qp", "charge_qn"])
         side_caps = {mode: conditions[mode]["side_cap"] for mode in modes}
         result = combine(comparator_mv, halves, vdd, side_caps, modes)
-    except (ngspice.SimulationError, ValueError) as error:
+    except (ngspice.SimulationError, ValueError, OSError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
     for mode in modes:

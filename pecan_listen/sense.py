@@ -13,7 +13,7 @@ READING_CLOCKS = 79
 LO_FREQUENCY = 500e6
 WINDOW_FREQUENCY = 500e3
 TONE_DBM = -10.0
-TONE_PHASE = 93.0  # degrees, puts I and Q near equal at typical
+TONE_PHASE = 100.0  # degrees, centres the on-LO vector over the corners
 RIPPLE_VPP = 0.020
 
 BITS = [f"code_i{bit}" for bit in range(7, -1, -1)] + [f"code_q{bit}" for bit in range(7, -1, -1)]
@@ -26,6 +26,14 @@ PROGRESS_SECONDS = 60
 ECHO_SECONDS = 300  # the echo comes within half a minute
 ECHO_TOLERANCE = 1e-6
 ECHO_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
+
+# LO AT THE TOP OF THE BAND
+# The LO buffers draw only while INT is high, 64.5 of the 79 clocks of a reading (the
+# controller holds INT half a clock past the window). Power at 1 GHz is the 500 MHz reading's
+# plus the increase of both mixers' buffers in their own short runs at this corner.
+TOP_LO_FREQUENCY = 1e9
+INT_CLOCKS = 64.5
+BUFFER_RUNS = {"lo_buffer_500mhz": LO_FREQUENCY, "lo_buffer_1ghz": TOP_LO_FREQUENCY}
 
 # READINGS
 # name: (tone frequency or None, ripple on VDDA, RF phase added to TONE_PHASE)
@@ -106,6 +114,24 @@ def check_parameters(text, asked):
     if "stop_time" not in echoed:
         raise ngspice.SimulationError("stop_time is not echoed")
     return echoed
+
+
+def buffer_deck(root, header, netlist, frequency):
+    return "\n".join([
+        f"LO buffer supply at {frequency / 1e6:g} MHz",
+        f".include {header}",
+        f".include {netlist}",
+        f".param lo_frequency={frequency:.9g}",
+        f".include {root}/benches/lo_buffer_power.sp",
+        ".end",
+        "",
+    ])
+
+
+def top_lo_power_uw(power_uw, buffer_uw):
+    """Reading power with the LO at the top of the band, from the buffers' increase."""
+    increase = buffer_uw["lo_buffer_1ghz"] - buffer_uw["lo_buffer_500mhz"]
+    return power_uw + increase * INT_CLOCKS / READING_CLOCKS
 
 
 class Stopped(Exception):
@@ -195,6 +221,14 @@ def stop(readings):
         reading.log.close()
 
 
+def stop_buffers(buffers):
+    for folder, process, log in buffers.values():
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        log.close()
+
+
 def speaker():
     """Print to stderr, and to the terminal when stderr goes elsewhere."""
     # signoff keeps a command bench's output in command.log until the bench ends, so
@@ -229,11 +263,12 @@ def reading_values(raw, vddd):
     }
 
 
-def report(values):
+def report(values, buffer_uw):
     quiet, on_lo, off_lo, ripple = (values[name] for name in ("quiet", "on_lo", "off_lo", "ripple"))
     period = READING_CLOCKS * CLOCK_PERIOD
     on_top = ((on_lo["top_i"] - quiet["top_i"]) ** 2 + (on_lo["top_q"] - quiet["top_q"]) ** 2)
     off_top = ((off_lo["top_i"] - quiet["top_i"]) ** 2 + (off_lo["top_q"] - quiet["top_q"]) ** 2)
+    power_uw = figures.mean_power_uw(on_lo["energy"], 0.0, period)
     lines = []
     for name in READINGS:
         lines.append(f"code_i_{name} = {values[name]['code_i']}")
@@ -244,7 +279,10 @@ def report(values):
         f"reject_db = {figures.rejection_db(on_lo, off_lo, quiet):.2f}",
         f"reject_analog_db = {figures.rejection_from_power(on_top, off_top):.2f}",
         f"ripple_lsb = {figures.ripple_lsb(ripple, quiet):.0f}",
-        f"power_uw = {figures.mean_power_uw(on_lo['energy'], 0.0, period):.1f}",
+        f"power_uw = {power_uw:.1f}",
+        f"lo_buffer_uw_500mhz = {buffer_uw['lo_buffer_500mhz']:.1f}",
+        f"lo_buffer_uw_1ghz = {buffer_uw['lo_buffer_1ghz']:.1f}",
+        f"power_1ghz_uw = {top_lo_power_uw(power_uw, buffer_uw):.1f}",
         f"iq_ratio = {figures.iq_ratio(on_lo, quiet):.3f}",
         f"iq_gain_ratio = {figures.iq_gain_ratio(on_lo, values['on_lo_turned'], quiet):.3f}",
     ]
@@ -269,14 +307,24 @@ def main():
     # A time-out of signoff ends the driver with SIGTERM, and every ngspice must go with it.
     signal.signal(signal.SIGTERM, stopped_by_signal)
     readings = {}
+    buffers = {}
+    buffer_uw = {}
     failure = None
     try:
+        for name, frequency in BUFFER_RUNS.items():
+            folder = Path(work) / name
+            buffers[name] = (folder, *ngspice.start(buffer_deck(root, header, netlist, frequency), folder))
         for name, (tone, ripple, turn) in READINGS.items():
             folder = Path(work) / name
             asked = parameters(tone, ripple, turn)
             readings[name] = Reading(name, folder, asked,
                                      *ngspice.start(deck(root, header, netlist, name, asked), folder))
         values = watch(readings, vddd, say)
+        for name, (folder, process, log) in buffers.items():
+            try:
+                buffer_uw[name] = ngspice.finish(process, log, folder, ["lo_power_uw"])["lo_power_uw"]
+            except ngspice.SimulationError as error:
+                raise ngspice.SimulationError(f"{name} failed: {error}") from None
     except (ngspice.SimulationError, Stopped, OSError) as error:
         failure = str(error)
     except KeyboardInterrupt:
@@ -284,11 +332,12 @@ def main():
     finally:
         signal.signal(signal.SIGTERM, signal.SIG_IGN)
         stop(readings)
+        stop_buffers(buffers)
     if failure:
         say(f"sense: {failure}; every reading was stopped")
         return 1
     try:
-        lines = report(values)
+        lines = report(values, buffer_uw)
     except ValueError as error:
         print(f"sense: {error}", file=sys.stderr)
         return 1

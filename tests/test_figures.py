@@ -101,12 +101,14 @@ def test_sense_report_figures():
     ripple = dict(quiet, code_i=126, code_q=128)
     turned = dict(quiet, code_i=127 + 36, code_q=128 + 48)
     lines = sense.report({"quiet": quiet, "on_lo": on_lo, "on_lo_turned": turned, "off_lo": off_lo,
-                          "ripple": ripple})
+                          "ripple": ripple}, {"lo_buffer_500mhz": 60.0, "lo_buffer_1ghz": 120.0})
     figures_by_name = dict(line.split(" = ") for line in lines)
     assert float(figures_by_name["tone_lsb"]) == pytest.approx(60.0)
     assert float(figures_by_name["reject_db"]) == pytest.approx(10 * math.log10(3600 / 2), abs=0.01)
     assert float(figures_by_name["ripple_lsb"]) == 1
     assert float(figures_by_name["power_uw"]) == pytest.approx(300.0, abs=0.1)
+    # 60 uW more in the buffers while INT is high, 64.5 of 79 clocks
+    assert float(figures_by_name["power_1ghz_uw"]) == pytest.approx(300.0 + 60.0 * 64.5 / 79, abs=0.1)
     assert int(figures_by_name["flags"]) == 0
     assert int(figures_by_name["code_i_on_lo"]) == 175
     assert float(figures_by_name["iq_ratio"]) == pytest.approx(0.75)

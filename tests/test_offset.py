@@ -44,12 +44,21 @@ def test_comparator_adds_in_lsb():
 
 
 def test_offset_is_the_code_distance():
-    # 3.2 LSB of comparator and 0.4 LSB of mixer read code 123, 4.5 LSB from mid-scale
+    # -3.2 LSB of comparator and -0.4 LSB of mixer read code 123, 4.5 LSB from mid-scale
     comparator_mv = {"i": 0.0, "q": -3.2 * LSB * 1e3}
-    result = offset.combine(comparator_mv, {**halves(0.0, 0.0), "500k_first": charges_for(0.0, 0.4, 2e-6)},
+    result = offset.combine(comparator_mv, {**halves(0.0, 0.0), "500k_first": charges_for(0.0, -0.4, 2e-6)},
                             VDD, SIDE_CAPS)
     assert result["offset_analog_lsb"] == pytest.approx(3.6)
     assert result["offset_lsb"] == pytest.approx(4.5)
+
+
+def test_opposite_terms_cancel():
+    # -3.2 LSB of comparator and +0.4 LSB of mixer read code 124, 3.5 LSB from mid-scale
+    comparator_mv = {"i": 0.0, "q": -3.2 * LSB * 1e3}
+    result = offset.combine(comparator_mv, {**halves(0.0, 0.0), "500k_first": charges_for(0.0, 0.4, 2e-6)},
+                            VDD, SIDE_CAPS)
+    assert result["offset_analog_lsb"] == pytest.approx(2.8)
+    assert result["offset_lsb"] == pytest.approx(3.5)
 
 
 def test_mixer_term_follows_the_side_capacitance():
@@ -57,10 +66,11 @@ def test_mixer_term_follows_the_side_capacitance():
     assert result["mixer_i_500k_lsb"] == pytest.approx(0.5)
 
 
-def test_worst_of_modes_and_signs_both_orders():
-    forward = offset.combine({"i": -1 * LSB * 1e3, "q": 0.0}, halves(-0.5, 0.0, slow_first_i=1.5), VDD,
+def test_worst_of_modes_both_orders():
+    # The comparator's -1 LSB cancels a +0.5 LSB mixer term and adds to a -1.5 LSB one
+    forward = offset.combine({"i": -1 * LSB * 1e3, "q": 0.0}, halves(0.5, 0.0, slow_first_i=-1.5), VDD,
                              SIDE_CAPS, ("500k", "250k"))
-    backward = offset.combine({"i": 1 * LSB * 1e3, "q": 0.0}, halves(1.5, 0.0, slow_first_i=-0.5), VDD,
+    backward = offset.combine({"i": -1 * LSB * 1e3, "q": 0.0}, halves(-1.5, 0.0, slow_first_i=0.5), VDD,
                               SIDE_CAPS, ("500k", "250k"))
     assert forward["offset_lsb"] == pytest.approx(2.5)
     assert backward["offset_lsb"] == pytest.approx(2.5)
