@@ -9,9 +9,9 @@ IDP vdda fp 77.5u
 IDN vdda fn 77.5u
 XMFP fp fp 0 0 sg13_lv_nmos w=1u l=0.5u m=40
 XMFN fn fn 0 0 sg13_lv_nmos w=1u l=0.5u m=40
-IRK vdda vcas 10u
-XMRK vcas vcas rk 0 sg13_lv_nmos w=1u l=0.3u m=5
-XMRF rk rk 0 0 sg13_lv_nmos w=1u l=0.5u m=5
+IRK vdda vcas 2.5u
+XMRK vcas vcas rk 0 sg13_lv_nmos w=1.25u l=0.3u
+XMRF rk rk 0 0 sg13_lv_nmos w=1.25u l=0.5u
 
 VLOP lop 0 {vdd}
 VLON lon 0 0

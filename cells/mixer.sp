@@ -33,7 +33,7 @@ XMMAP MAP GAP VSSA VSSA sg13_lv_nmos w=1u l=0.5u           $ one finger of the f
 XMMBP MBP GBP VSSA VSSA sg13_lv_nmos w=1u l=0.5u
 XMMAN MAN GAN VSSA VSSA sg13_lv_nmos w=1u l=0.5u
 XMMBN MBN GBN VSSA VSSA sg13_lv_nmos w=1u l=0.5u
-XMKAP SP VCAS MAP VSSA sg13_lv_nmos w=1u l=0.3u           $ one replica cascode finger, 0.3 um against DIBL
+XMKAP SP VCAS MAP VSSA sg13_lv_nmos w=1u l=0.3u           $ length and density of the replica cascode, 0.3 um against DIBL
 XMKBP SP VCAS MBP VSSA sg13_lv_nmos w=1u l=0.3u
 XMKAN SN VCAS MAN VSSA sg13_lv_nmos w=1u l=0.3u
 XMKBN SN VCAS MBN VSSA sg13_lv_nmos w=1u l=0.3u
@@ -50,17 +50,18 @@ XMXN4 LOP CHB LB VDDA sg13_lv_pmos w=2u l=0.13u
 
 * LO BUFFERS
 * The first stage is a NAND with INT, so both quad gates sit low and the buffers draw
-* nothing outside integration.
-XMB1N LAB LA NA VSSA sg13_lv_nmos w=1u l=0.13u           $ stacked pair at twice the inverter width
+* nothing outside integration. The first-stage drains and the second-stage gates take about
+* half of the buffer power, so the NAND is kept narrow.
+XMB1N LAB LA NA VSSA sg13_lv_nmos w=0.7u l=0.13u         $ stacked pull-down
 XMB1M NA INTD VSSA VSSA sg13_lv_nmos w=1u l=0.13u
-XMB1P LAB LA VDDA VDDA sg13_lv_pmos w=1.3u l=0.13u        $ small first stage keeps the mux load light, pull-up matched to the stacked pull-down at the slow corner
-XMB1Q LAB INTD VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XMB2N LOA LAB VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u       $ 85 ps edges into two quad gates at the slow corner; PMOS width sets the crossing skew
+XMB1P LAB LA VDDA VDDA sg13_lv_pmos w=0.9u l=0.13u        $ matched to the stacked pull-down for duty and skew at the slow corner
+XMB1Q LAB INTD VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u       $ minimum, it only holds LAB high outside integration
+XMB2N LOA LAB VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u       $ 94 ps edges into two quad gates at the slow corner, PMOS width sets the crossing skew
 XMB2P LOA LAB VDDA VDDA sg13_lv_pmos w=0.9u l=0.13u
-XMB3N LBB LB NB VSSA sg13_lv_nmos w=1u l=0.13u
+XMB3N LBB LB NB VSSA sg13_lv_nmos w=0.7u l=0.13u
 XMB3M NB INTD VSSA VSSA sg13_lv_nmos w=1u l=0.13u
-XMB3P LBB LB VDDA VDDA sg13_lv_pmos w=1.3u l=0.13u
-XMB3Q LBB INTD VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XMB3P LBB LB VDDA VDDA sg13_lv_pmos w=0.9u l=0.13u
+XMB3Q LBB INTD VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XMB4N LOB LBB VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
 XMB4P LOB LBB VDDA VDDA sg13_lv_pmos w=0.9u l=0.13u
 

@@ -17,12 +17,13 @@ XMXP FN RFG FN VDDA sg13_lv_pmos w=15u l=0.5u ng=5      $ off, source on drain; 
 XMXN FP RFR FP VDDA sg13_lv_pmos w=15u l=0.5u ng=5
 
 * CASCODE BIAS FOR THE MIXER MIRRORS
-* Two unit-source copies into a replica of five folding-diode fingers under a replica of
-* five mirror cascodes. VCAS then holds every mirror output drain near FP, so k follows
-* geometry and not VDDA.
-XMRU VCAS VBP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2          $ twice a unit source, 10 uA
-XMRK VCAS VCAS RK VSSA sg13_lv_nmos w=5u l=0.3u ng=5           $ five mirror cascodes at their current density
-XMRF RK RK VSSA VSSA sg13_lv_nmos w=5u l=0.5u ng=5         $ five folding fingers, 2 percent above their density
+* Half a unit-source copy into a replica of a folding-diode finger under a replica of a
+* mirror cascode, each 1.25 um wide so that it runs at the current density of the device
+* it copies. VCAS then holds every mirror output drain near FP, so k follows geometry and
+* not VDDA.
+XMRU VCAS VBP VDDA VDDA sg13_lv_pmos w=1.9u l=1u             $ 2.5 uA, 1.9 um because a 2 um finger draws 5 percent more per um than the unit
+XMRK VCAS VCAS RK VSSA sg13_lv_nmos w=1.25u l=0.3u
+XMRF RK RK VSSA VSSA sg13_lv_nmos w=1.25u l=0.5u             $ 2.1 uA/um at typical, within 4 percent of a folding finger at every corner
 XCCAS VCAS VSSA cap_cmim w=20u l=20u                          $ about 0.6 pF against LO and RF coupling through the cascode gates
 
 * UNIT SLICES

@@ -191,9 +191,10 @@ Its findings, most serious first, with the fix and what covers each.
    * - The offset figure missed the converter's transfer centre, which lies between codes
        127 and 128.
      - moderate
-     - ``offset_lsb`` is the distance of the returned code floor(127.5 - x) from 127.5, worst
-       of I, Q and both relative signs of the comparator and mixer terms.
-     - ``tests/test_offset_code.py`` (offsets of both signs near 4 LSB, in both orders) and
+     - ``offset_lsb`` is the distance of the returned code from 127.5, worst of I and Q. The
+       code is floor(127.5 + comparator + mixer), with the signs that the circuit gives the
+       two terms (see the review of the drawn core below).
+     - ``tests/test_offset_code.py`` (terms of both signs near 4 LSB, in both orders) and
        the ``offset`` row over 10 samples.
    * - Every P-side gate couples into FP through its Cgd at every code, a feedthrough with a
        rectangular window (1.83 slice equivalents at 0.5 GHz in an AC run at typical).
@@ -221,10 +222,9 @@ Review of the drawn core
 
 The landing with the wdac and mixers drawn and every reading on their extracted netlists
 (commit 81b9645) was reviewed by reading it, with short block runs and whole-core readings
-of its own. The findings on the controller and on a new user's first run are below. The
-others (the first-step error of ``cdac_settle``, the offset sum, power at a 1 GHz LO, the
-RF phase of ``iq_balance``, the two comparator decks and the gain across the LO band) are
-still open and are not in this table yet.
+of its own. Its findings and their fixes are below. The fall of the conversion gain across
+the LO band is left to the real-number model, which is not built yet, and is not in this
+table.
 
 .. list-table::
    :header-rows: 1

@@ -265,7 +265,7 @@ def wdac_side_b(cell, x):
         x += xp.aw + 0.8
     terms += ntap(cell, x, "VDDA")
     x += 1.6
-    ru = Dev("pmos", 8.0, 1.0, ng=2, flip=True)
+    ru = Dev("pmos", 1.9, 1.0, flip=True)
     terms += ru.place(cell, x, ("VBP", "VDDA", "VCAS"))
     x += ru.aw + 0.8
     terms += ntap(cell, x, "VDDA")
@@ -285,10 +285,10 @@ def folding_diode(cell, x, net):
 
 def cascode_replica(cell, x):
     x += 0.5
-    rk = Dev("nmos", 5.0, 0.3, ng=5)
+    rk = Dev("nmos", 1.25, 0.3)
     terms = rk.place(cell, x, ("VCAS", "RK", "VCAS"))
     x += rk.aw + 1.2
-    rf = Dev("nmos", 5.0, 0.5, ng=5, flip=True)
+    rf = Dev("nmos", 1.25, 0.5, flip=True)
     terms += rf.place(cell, x, ("RK", "VSSA", "RK"))
     x += rf.aw + 0.8
     terms += ptap(cell, x, "VSSA")
@@ -447,11 +447,11 @@ MIXER = [
     ("XMXP2", P, 2, .13, "LOP", "CHD", "LA"), ("XMXP4", P, 2, .13, "LON", "CHB", "LA"),
     ("XMXN2", P, 2, .13, "LON", "CHD", "LB"), ("XMXN4", P, 2, .13, "LOP", "CHB", "LB"),
     ["ntap"],
-    ("XMB1N", N, 1, .13, "LAB", "LA", "NA"), ("XMB1M", N, 1, .13, "NA", "INTD", "VSSA"),
-    ("XMB3N", N, 1, .13, "LBB", "LB", "NB"), ("XMB3M", N, 1, .13, "NB", "INTD", "VSSA"),
+    ("XMB1N", N, .7, .13, "LAB", "LA", "NA"), ("XMB1M", N, 1, .13, "NA", "INTD", "VSSA"),
+    ("XMB3N", N, .7, .13, "LBB", "LB", "NB"), ("XMB3M", N, 1, .13, "NB", "INTD", "VSSA"),
     ["ptap"],
-    ("XMB1P", P, 1.3, .13, "LAB", "LA", "VDDA"), ("XMB1Q", P, 1, .13, "LAB", "INTD", "VDDA"),
-    ("XMB3P", P, 1.3, .13, "LBB", "LB", "VDDA"), ("XMB3Q", P, 1, .13, "LBB", "INTD", "VDDA"),
+    ("XMB1P", P, .9, .13, "LAB", "LA", "VDDA"), ("XMB1Q", P, .3, .13, "LAB", "INTD", "VDDA"),
+    ("XMB3P", P, .9, .13, "LBB", "LB", "VDDA"), ("XMB3Q", P, .3, .13, "LBB", "INTD", "VDDA"),
     ["ntap"],
     ("XMB2N", N, .5, .13, "LOA", "LAB", "VSSA"), ("XMB4N", N, .5, .13, "LOB", "LBB", "VSSA"),
     ("XMB2P", P, .9, .13, "LOA", "LAB", "VDDA"), ("XMB4P", P, .9, .13, "LOB", "LBB", "VDDA"),
