@@ -19,7 +19,7 @@ sense: rtl $(LAYOUTS)
 # On-LO vector angle from the IF currents of both mixers, with the window at full code.
 # It takes the corner header and cells of a sense run at CORNER (make sense first).
 ANGLE_RUN = $(SENSE_RUN)
-TONE_PHASE ?= 100
+TONE_PHASE ?= 98
 IREF ?= 10u
 iq-angle:
 	@test -f $(ANGLE_RUN)/cells.spice || { echo "iq-angle: $(ANGLE_RUN)/cells.spice is missing; run make sense CORNER=$(CORNER)"; exit 1; }

@@ -1,5 +1,9 @@
 wdac and mixer gain and phase per window code
 
+* At the default reltol of 1e-3 the code-1 point moved by up to 0.9 dB between netlists
+* that differed only in their bias cell, so the 1 GHz spread read noise.
+.option reltol=1e-4
+
 .param flo=0.5e9
 .param prf=-10
 .param vrf={2*sqrt(2*50*1e-3*10**(prf/10))}

@@ -6,8 +6,8 @@ XMC0 IBIAS IBIAS REF VSSA sg13_lv_nmos w=10u l=0.5u ng=2  $ cascode diode, twice
 XMN0 REF REF VSSA VSSA sg13_lv_nmos w=20u l=2u ng=4      $ 0.5 uA/um, 2 um long so the copies hold under unequal VDS
 
 * NMOS COPIES
-XMC1 VBP IBIAS CAS1 VSSA sg13_lv_nmos w=2.5u l=0.5u      $ holds the copy drain at the reference VGS
-XMN1 CAS1 REF VSSA VSSA sg13_lv_nmos w=5.25u l=2u        $ one reference finger, 5 percent wide, about 2.7 uA so the slow-corner drop keeps the top plates above 0.8 V
+XMC1 VBP IBIAS CAS1 VSSA sg13_lv_nmos w=10u l=0.5u ng=2  $ holds the copy drain at the reference VGS, 0.09 V above VDSAT at slow
+XMN1 CAS1 REF VSSA VSSA sg13_lv_nmos w=21u l=2u ng=4     $ about 10.7 uA for the unit-source diode, 7 percent up so the slow-corner drop keeps the top plates above 0.8 V
 XMN2 ISAT REF VSSA VSSA sg13_lv_nmos w=4.4u l=2u         $ 2.5 uA through the satdet threshold resistor, narrower because DIBL adds 14 percent at its higher VDS
 * The VG replica takes a quarter of a 4/2 copy from four of them in series. A single narrow
 * device (1.2 um) tracked the reference worse, 17 percent low at slow and 5 percent high at
@@ -18,7 +18,7 @@ XMN3C STACK2 REF STACK3 VSSA sg13_lv_nmos w=4u l=2u
 XMN3D STACK3 REF VSSA VSSA sg13_lv_nmos w=4u l=2u
 
 * UNIT-SOURCE DIODE
-XMP1 VBP VBP VDDA VDDA sg13_lv_pmos w=1.9u l=1u           $ half a 4/1 unit source at half its current, 1.9 um for the narrow-finger excess
+XMP1 VBP VBP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2        $ twice a 4/1 unit source at twice its 5 uA; at a quarter of this current the 1 GHz gain spread over codes read 0.56 dB at fast
 XWVBP VBP VSSA cparasitic c=40f                           $ VBP line along the 31 slices
 
 * PMOS COPIES

@@ -45,7 +45,7 @@ def main():
         asked = sense.parameters(None, False)
         readings["quiet"] = sense.Reading("quiet", folder, asked,
                                           *ngspice.start(sense.deck(root, header, netlist, "quiet", asked), folder))
-        values = sense.watch(readings, vddd, say)["quiet"]
+        values = sense.watch(readings, vddd, say, label="quiet")["quiet"]
     except (ngspice.SimulationError, sense.Stopped, OSError) as error:
         failure = str(error)
     except KeyboardInterrupt:

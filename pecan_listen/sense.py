@@ -13,7 +13,7 @@ READING_CLOCKS = 79
 LO_FREQUENCY = 500e6
 WINDOW_FREQUENCY = 500e3
 TONE_DBM = -10.0
-TONE_PHASE = 100.0  # degrees, centres the on-LO vector over the corners
+TONE_PHASE = 98.0  # degrees, centres the on-LO vector over the corners
 RIPPLE_VPP = 0.020
 
 BITS = [f"code_i{bit}" for bit in range(7, -1, -1)] + [f"code_q{bit}" for bit in range(7, -1, -1)]
@@ -177,7 +177,7 @@ class Reading:
         return f"{self.name} {simulated * 1e6:.3f}/{self.stop_time * 1e6:.3f} us"
 
 
-def watch(readings, vddd, say, poll_seconds=POLL_SECONDS):
+def watch(readings, vddd, say, poll_seconds=POLL_SECONDS, label="sense"):
     """Follow the readings to their end. The first failure raises, naming its reading."""
     started = time.monotonic()
     next_report = started + PROGRESS_SECONDS
@@ -190,7 +190,7 @@ def watch(readings, vddd, say, poll_seconds=POLL_SECONDS):
                 if reading.name in unchecked and reading.check(ended, time.monotonic() - started):
                     unchecked.discard(reading.name)
                     if not unchecked:
-                        say("sense: every reading took its parameters as asked")
+                        say(f"{label}: every reading took its parameters as asked")
                 if ended:
                     raw = ngspice.finish(reading.process, reading.log, reading.folder, RESULTS)
                     reading.values = reading_values(raw, vddd)
@@ -201,7 +201,7 @@ def watch(readings, vddd, say, poll_seconds=POLL_SECONDS):
         now = time.monotonic()
         if running and now >= next_report:
             minutes = round((now - started) / 60)
-            say(f"sense {minutes} min: " + ", ".join(reading.progress() for reading in readings.values()))
+            say(f"{label} {minutes} min: " + ", ".join(reading.progress() for reading in readings.values()))
             next_report += PROGRESS_SECONDS
         if running:
             time.sleep(poll_seconds)

@@ -75,9 +75,9 @@ def test_echo_without_one_parameter_fails():
 
 def test_garbled_echo_fails():
     good = case("sense_echo_good.log")
-    for line in ("tone_phase = 1.0O00000000e+02", "tone_phase = nan", "tone_phase 100",
+    for line in ("tone_phase = 9.8O00000000e+01", "tone_phase = nan", "tone_phase 98",
                  "Error: no such vector tone_phase"):
-        text = good.replace("tone_phase = 1.0000000000e+02", line)
+        text = good.replace("tone_phase = 9.8000000000e+01", line)
         with pytest.raises(ngspice.SimulationError):
             sense.check_parameters(text, OFF_LO)
     with pytest.raises(ngspice.SimulationError, match="twice"):
