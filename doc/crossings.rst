@@ -111,8 +111,8 @@ against its own MSB step. The satdet rows take 10 mismatch samples at each cross
        ss_1p08V_0C_rc_bcs
      - met
 
-The satdet threshold is 10 uA from the bench through an rppd resistor, so it follows the
-resistor corner. At the locked corners the transistor and resistor corners pull it in
+The satdet threshold is a copy of the bench current through an rppd resistor (10 uA in these
+runs, 2.5 uA since), so it follows the resistor corner. At the locked corners the transistor and resistor corners pull it in
 opposite directions and it stays at 0.595 to 0.604 V. Crossed, they add up. At the low
 crossing (ss_1p08V_0C_rc_bcs) the common-mode drop is at most 0.365 V over 1.08 to 1.32 V
 and 0 to 85 C, so the drop plus 0.075 V of full-scale signal stays 63 mV under the lowest

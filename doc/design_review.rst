@@ -67,8 +67,9 @@ the circuit or the sequence and a bench or test that covers it. Rows marked open
        ``make offset-slow`` because it triples the bench time. At the slow and fast
        corners, on the cells with the cascoded k mirror, ``make offset-corners`` left a
        chopped term of up to 5.9 LSB in the 250 kHz mode (samples 1 to 6). With the keeper
-       slice the chopped term is within 2.1 LSB, but over all 10 samples fast sample 8 reads
-       4.5 LSB with the final comparator pair, which is open (``offset_corners``).
+       slice the chopped term is within 2.1 LSB. With the 160 um comparator pair and the
+       signed sum, all 10 samples read 1.5 to 3.5 LSB at slow and 0.5 to 2.5 LSB at fast
+       (``doc/offset_corners.rst``).
      - ``offset`` (500 kHz mode, 10 samples) and ``make offset-slow`` (both modes).
 
 Found while building
@@ -85,6 +86,57 @@ not faults of the plan's budgets but of its sequence or its assumptions.
      - Severity
      - Fix or reason for none
      - Covered by
+   * - ``cdac_first_error`` measured the top-plate attenuation, which the signal and the DAC
+       share, and not lost charge. To hold that row the comparator pair had been narrowed
+       from 120 to 100 um, which raised its offset term to 2.6 LSB.
+     - serious
+     - The bench scales its prediction by the DAC's own MSB step in the same run and prints
+       that step. The comparator pair is 160 um a side again for the offset margin.
+     - ``cdac_settle`` at the three corners reads -0.0004, +0.021 and -0.025 LSB with the
+       160 um pair (MSB step 63.31 to 63.43 LSB), and -0.027 to +0.022 LSB at the 11
+       crossings (``doc/crossings.rst``). ``comparator_offset``, ``comparator_decision`` and
+       ``comparator_kickback`` at the three corners (``doc/failures.rst``, first-step error
+       that was the top-plate attenuation).
+   * - The offset figure added the comparator and mixer terms by magnitude, so a sample read
+       worse or better than the code it returns (fast sample 8 at 4.5 LSB, code 126 with the
+       signs of the chain).
+     - moderate
+     - The code is floor(127.5 + comparator + mixer), with the signs derived once from the
+       top-plate charge, the comparator and the SAR register and written beside the code.
+     - ``tests/test_offset_code.py`` (terms of both signs near the limit in both orders), the
+       ``offset`` row over 10 samples, ``make offset-corners`` and the whole-core no-input
+       readings of ``make quiet-samples`` (``doc/offset_corners.rst``).
+   * - Power read 433 uW at typical with the LO at 1 GHz, against 400 uW, while ``sense``
+       measured it at 500 MHz only.
+     - serious
+     - ``sense`` also prints ``power_1ghz_uw``, the 500 MHz reading's power plus the increase
+       of both LO buffers in their own short runs at the corner, and the project row
+       ``power_1ghz`` holds it at 400 uW at typical. The VG, VCAS and satdet threshold
+       replicas run at a quarter of their current, the satdet tails at half, and the LO
+       buffers' first stage is narrower. No block is gated.
+     - ``power_1ghz`` of ``sense`` at typical. On the final cells the on-LO reading at
+       typical draws 343.6 uW with the LO at 500 MHz and the estimate gives 396.6 uW at
+       1 GHz (``benches/sense_reading.sp`` and ``benches/lo_buffer_power.sp`` by hand on the
+       cells of commit ee182c2). The estimate read 437.6 uW
+       against 434.6 uW from a whole-core reading with the LO at 1 GHz on the same cells,
+       before the currents were cut (``doc/failures.rst``, power at the top of the LO band).
+   * - The recorded reason for leaving ``iq_balance`` unmet did not hold. Its attempts changed
+       the circuit and never the RF phase, and the corners span 18 degrees of the 20 that
+       a ratio of 0.7 allows.
+     - moderate
+     - The on-LO tone's RF phase is 98 degrees, which centres the vector over the three
+       corners. The limit stays at 0.7.
+     - ``iq_balance`` of ``sense`` at every corner, off ``signoff/pending``. On-LO readings
+       by hand on the cells of commit ee182c2 at 98 degrees read 0.821, 0.721 and 0.735 at
+       typical, slow and fast (codes 159/88, 158/84 and 161/102 against 127/127), and at
+       97.25 degrees fast fell to 0.686. The margin is one or two codes.
+   * - The offset bench and ``comparator_offset`` measured the comparator with two different
+       decks, and the row held the I comparator only.
+     - moderate
+     - ``benches/comparator_offset.sp`` holds both comparators with Gear, and both benches run
+       it.
+     - ``comparator_offset`` over both comparators and 10 samples at the three corners, and
+       the ``offset`` row from the same deck.
    * - The plan counts 78 clocks a reading. With the VALID cycle it is 79 (2.469 us back to
        back), and START from idle adds 2 to 3 clocks of synchroniser delay.
      - minor

@@ -23,7 +23,8 @@ VG too high, unit sources in triode at the slow corner
 
 The VG replica first had 36 kohm in series with its NMOS diode, which put VG at 0.44 V.
 The slice sources then sat so high that at 1.08 V and 0 C the unit source had 0.12 V of
-VDS against a VDSAT of 0.18 V. The resistor is now 20 kohm.
+VDS against a VDSAT of 0.18 V. The resistor became 20 kohm, and 78 kohm once the replica
+ran at a quarter of its current (power at the top of the LO band, below).
 
 Folding margin negative at -5 dBm
 ---------------------------------
@@ -107,7 +108,8 @@ moves from 4.5 to 5.7 uA over the corners. Longer mirror devices would have load
 folding node, which already lags 119 degrees at 1 GHz at slow.
 
 Each mirror output now has a cascode, and its gate VCAS comes from a replica in wdac (two
-unit-source copies into five folding-diode fingers under five cascode fingers). The
+unit-source copies into five folding-diode fingers under five cascode fingers, later a
+quarter of that current in single 1.25 um devices at the same densities). The
 mirror output drains then sit within 19 mV of FP at every corner, supply and temperature
 (``if_common_mode``), and k is its geometric 2/40. The drop at the fast corner is now
 0.38 V at worst, so the drop plus 0.075 V of full-scale signal stays 57 mV under the
@@ -166,7 +168,8 @@ from 9.3 to 11.3 uA. A cascode diode now sits on top of the reference and gives 
 a cascode, so its drain stays within 16 mV of the reference's and it carries 10.6 to
 10.8 uA at every corner (DC operating points of bias, wdac_rf and wdac), because the copy
 is 5 percent wider than the reference. ``cdac_first_cm`` now reads 0.918, 0.814 and
-1.027 V (extracted mixer, ``signoff sim`` of ``cdac_settle``).
+1.027 V (extracted mixer, ``signoff sim`` of ``cdac_settle``). The diode and its copy were later cut to a quarter of that current (power at the top of
+the LO band, below).
 
 First-step error of cdac_settle with the extracted mixer
 --------------------------------------------------------
@@ -354,8 +357,9 @@ is left because the two halves integrate at different IF levels (1.006 and 0.859
 and the offset current of the running LO depends on that level. With the keeper slice and the
 redesigned comparator, ``make offset-corners`` read 2.5 to 3.5 LSB at slow and 1.5 to
 3.5 LSB at fast over samples 1 to 6 with the 120 um comparator pair (commit 5513e2f). With
-the final 100 um pair and all 10 samples it reads 2.5 to 3.5 LSB at slow and 1.5 to 4.5 LSB
-at fast (``doc/offset_corners.rst``).
+the 100 um pair and all 10 samples it read 2.5 to 3.5 LSB at slow and 1.5 to 4.5 LSB at fast,
+summed by magnitude. With the 160 um pair and the signed sum it reads 1.5 to 3.5 LSB at slow
+and 0.5 to 2.5 LSB at fast (commit 299ec9c, ``doc/offset_corners.rst``).
 
 Extracted mixer lags at the quad sources
 ----------------------------------------
@@ -420,14 +424,62 @@ at each corner):
   rises 19 percent at 85 C, which takes the worst common-mode drop from 0.375 V to about
   0.45 V, past the 0.44 V that the margin allows.
 
-Holding the turn within 10 degrees needs an LO delay that follows C/gm of the folding node,
-for example a replica of that node in the LO path. That is a change of architecture with
-its own power, so ``iq_balance`` stays unmet at 0.541 and is listed. The design review's
+We then took holding the turn within 10 degrees to need an LO delay that follows C/gm of
+the folding node, and listed ``iq_balance`` as unmet at 0.541. That reasoning missed that a
+ratio of 0.7 allows 20 degrees of turn about 45 degrees and the corners span 18, so the RF
+phase alone can bring every corner in (next entry but one). The design review's
 check for a dead or weak path is now ``iq_gain_balance``. ``sense`` runs a fifth reading
 with the RF phase 90 degrees on, and the row takes the smaller over the larger of the I and
 Q path gains, each the length of its codes in the two on-LO readings. It reads 0.986, 0.987
 and 0.968 at typical, slow and fast (extracted core, clean-clone CI run of commit 4e06ac7,
 which the hand runs at 183 degrees had given before).
+
+RF phase of the on-LO reading
+-----------------------------
+
+The three attempts on ``iq_balance`` changed the circuit and never the RF phase of the
+tone. At 93 degrees the vector sat at -43, -46 and -28 degrees at typical, slow and fast,
+so the phase was set to put I and Q equal at typical, the middle of neither end. With the
+160 um comparator pair and the RF phase at 101 degrees, on-LO readings by hand
+(``benches/sense_reading.sp`` on the cells of commit 62fa7a2) read codes 158/87, 158/84 and
+161/102 and top-plate vectors at -52.7, -54.5 and -37.6 degrees, so slow stood 8.5 and fast
+7.4 degrees from 45. At 100 degrees, after the bias currents were cut, the clean-clone CI run
+of commit b3e7a17 put the vectors at -53.3, -56.7 and -38.0 degrees, and slow read 0.682.
+On the final cells (commit ee182c2) readings by hand at 97.25 and 98 degrees read 0.821,
+0.762 and 0.686 and 0.821, 0.721 and 0.735 at typical, slow and fast, so the phase is now
+98 degrees. The vectors span 18.1 degrees of the 20 that a ratio of 0.7 allows, and the
+margin at slow and fast is one or two codes.
+
+Power at the top of the LO band
+-------------------------------
+
+``sense`` measured power with the LO at 500 MHz, and the LO buffers draw in proportion to
+the LO frequency while INT is high, 64.5 of the 79 clocks. A whole-core reading at typical
+with the LO at 1 GHz (``benches/sense_reading.sp`` by hand with ``lo_frequency`` at 1 GHz, on
+the cells of commit 62fa7a2) drew 434.6 uW against 381.8 uW at 500 MHz. The estimate that
+``sense`` now prints, the 500 MHz reading plus the increase of both buffers from 68.3 to
+136.6 uW in their own runs (``benches/lo_buffer_power.sp``), gives 437.6 uW, 3 uW above the
+reading. A DC operating point of the core at typical showed 23.8 uA in the bias cell,
+20.9 uA in the satdet and 10 uA in the VCAS replica besides the 32 unit sources. The VG,
+VCAS and satdet threshold replicas now take a quarter of their current with scaled devices,
+and the satdet tails and its OR pull-down take half, at the same ratios to each other.
+Together they save 29.4 uA (35.3 uW, DC operating points before and after). The LO
+buffers' first stage is narrower, which brings the buffers of both mixers to 65.0 and
+129.9 uW at 500 MHz and 1 GHz at typical.
+
+Two steps on the way failed. A single 1.2 um copy for the VG branch ran 17 percent low at
+slow and 5 percent high at fast, so the copy is four reference-width devices in series. The
+unit-source diode at a quarter of its current, with its copies ratioed from it, saved
+another 8 uA, but ``wdac_gain`` then read a 1 GHz gain spread of 0.56 dB and a 500 MHz
+phase spread of 2.7 degrees at fast (reltol 1e-4), against 0.28 dB and 1.0 degrees before
+the cut (reltol 1e-4 and 1e-3), so the diode keeps its 10.7 uA. On the final cells (commit
+ee182c2) the on-LO reading at typical draws 343.5 uW, and the estimate at 1 GHz is 396.5 uW,
+3.5 uW under the row. ``wdac_gain`` runs at reltol
+1e-4 since, because at 1e-3 its code-1 point moved by up to 0.9 dB between netlists that
+differed only in the bias cell. The final cells still read 0.529 dB at fast at
+1e-4, against 0.281 dB on cells that differed only in the satdet tail width, which is off the
+signal path. That row is listed in ``signoff/pending`` until the code-1 point is resolved
+from the integration error.
 
 The main job on a fresh clone
 -----------------------------
