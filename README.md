@@ -108,8 +108,9 @@ On the final cells (commit ee182c2) on-LO readings by hand at 98 degrees read 15
 158/84 and 161/102 at typical, slow and fast, so iq_ratio is 0.821, 0.721 and 0.735 against
 the no-input codes 127/127 of the run above, and the vectors sit at -51.5, -54.6 and -36.5
 degrees. At 97.25 degrees fast read 0.686. The on-LO reading at typical draws 343.5 uW, and
-with the buffers' 65.0 and 129.9 uW power_1ghz_uw comes to 396.5 uW. The no-input readings
-of the final cells were not run by hand.
+with the buffers' 65.0 and 129.9 uW power_1ghz_uw comes to 396.5 uW. No-input readings by
+hand on the same cells read 127/127 at all three corners, and an on-LO reading built by
+`pecan_listen.sense` itself matched the hand reading at typical to the microvolt.
 
 The quiet and off-LO readings were also run at reltol 3e-4 at every corner (outside CI, on
 commit 5513e2f, whose readings gave the same codes). All 12 codes match those at 3e-3, and
