@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 LAYOUTS := build/layout/wdac.gds build/layout/mixer.gds
 
-.PHONY: all sense iq-angle offset-slow offset-corners quiet-samples controller-smoke logic crossings test pytest lock clean layout layout-png flow flow-png
+.PHONY: all sense model iq-angle offset-slow offset-corners quiet-samples controller-smoke logic crossings test pytest lock clean layout layout-png flow flow-png
 
 all: rtl
 
@@ -15,6 +15,12 @@ SENSE_RUN = build/signoff/sensor.sim.sense/spec/sense/$(CORNER)
 sense: rtl $(LAYOUTS)
 	@echo "sense: progress in $(SENSE_RUN)/command.log"
 	signoff sim signoff/sensor.toml sense --corner $(CORNER)
+
+# Model bench at one corner: block runs, fit and the real-number model in Icarus
+MODEL_RUN = build/signoff/sensor.sim.model/spec/model/$(CORNER)
+model: rtl $(LAYOUTS)
+	@echo "model: progress in $(MODEL_RUN)/command.log"
+	signoff sim signoff/sensor.toml model --corner $(CORNER)
 
 # On-LO vector angle from the IF currents of both mixers, with the window at full code.
 # It takes the corner header and cells of a sense run at CORNER (make sense first).
@@ -81,7 +87,7 @@ controller-smoke: rtl
 	  grep -E '^(codes|PASS|FAIL)' build/controller_smoke.log; \
 	  test $$status -eq 0 && grep -q '^PASS$$' build/controller_smoke.log
 
-# Reset test and overload bench of the controller in Icarus, as the logic bench runs them
+# Reset test, overload bench and model bench of the controller in Icarus, as the logic bench runs them
 logic:
 	SIGNOFF_DIR=build/logic $(PYTHON) -m pecan_listen.logic
 

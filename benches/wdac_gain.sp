@@ -81,49 +81,122 @@ VSIP mip ifip 0
 VSIN min ifin 0
 VSQP mqp ifqp 0
 VSQN mqn ifqn 0
+
+* CHARGE METERS
+* Each IF current is integrated on 1 pF from time zero, and a code's current is the change of
+* charge over its window. An average taken from the measured waveform by the meas command
+* moved by up to 20 percent with where its window fell against the LO edges.
+BCHARGEIP 0 charge_ip i=i(vsip)*(time > 0)
+BCHARGEIN 0 charge_in i=i(vsin)*(time > 0)
+BCHARGEQP 0 charge_qp i=i(vsqp)*(time > 0)
+BCHARGEQN 0 charge_qn i=i(vsqn)*(time > 0)
+CCHARGEIP charge_ip 0 1p
+CCHARGEIN charge_in 0 1p
+CCHARGEQP charge_qp 0 1p
+CCHARGEQN charge_qn 0 1p
+RCHARGEIP charge_ip 0 1e12
+RCHARGEIN charge_in 0 1e12
+RCHARGEQP charge_qp 0 1e12
+RCHARGEQN charge_qn 0 1e12
 XCDACI ifip ifin topip topin bif en_n rs_n d0 d0 d0 d0 d0 d0 d0 d0 vdda 0 cdac
 XCDACQ ifqp ifqn topqp topqn bif en_n rs_n d0 d0 d0 d0 d0 d0 d0 d0 vdda 0 cdac
 .ic v(ifip)={vdd-0.15} v(ifin)={vdd-0.15} v(ifqp)={vdd-0.15} v(ifqn)={vdd-0.15}
 
 .control
 set num_threads=1
-save i(vsip) i(vsin) i(vsqp) i(vsqn)
+save v(charge_ip) v(charge_in) v(charge_qp) v(charge_qn)
 foreach freq 500mhz 1ghz
   if $freq eq 1ghz
     alterparam flo=1e9
     reset
   end
-  tran 100p 164n 0 100p
-  meas tran iip0 avg i(vsip) from=8e-09 to=2e-08
-  meas tran iin0 avg i(vsin) from=8e-09 to=2e-08
-  meas tran iqp0 avg i(vsqp) from=8e-09 to=2e-08
-  meas tran iqn0 avg i(vsqn) from=8e-09 to=2e-08
+  tran 100p 170n 0 100p
+  meas tran iip0_start find v(charge_ip) at=8e-09
+  meas tran iip0_stop find v(charge_ip) at=2e-08
+  let iip0 = 1e-12*(iip0_stop - iip0_start)/(2e-08 - 8e-09)
+  meas tran iin0_start find v(charge_in) at=8e-09
+  meas tran iin0_stop find v(charge_in) at=2e-08
+  let iin0 = 1e-12*(iin0_stop - iin0_start)/(2e-08 - 8e-09)
+  meas tran iqp0_start find v(charge_qp) at=8e-09
+  meas tran iqp0_stop find v(charge_qp) at=2e-08
+  let iqp0 = 1e-12*(iqp0_stop - iqp0_start)/(2e-08 - 8e-09)
+  meas tran iqn0_start find v(charge_qn) at=8e-09
+  meas tran iqn0_stop find v(charge_qn) at=2e-08
+  let iqn0 = 1e-12*(iqn0_stop - iqn0_start)/(2e-08 - 8e-09)
   let zero_i = iip0 - iin0
   let zero_q = iqp0 - iqn0
-  meas tran iip1 avg i(vsip) from=3.2e-08 to=4.4e-08
-  meas tran iin1 avg i(vsin) from=3.2e-08 to=4.4e-08
-  meas tran iqp1 avg i(vsqp) from=3.2e-08 to=4.4e-08
-  meas tran iqn1 avg i(vsqn) from=3.2e-08 to=4.4e-08
-  meas tran iip2 avg i(vsip) from=5.6e-08 to=6.8e-08
-  meas tran iin2 avg i(vsin) from=5.6e-08 to=6.8e-08
-  meas tran iqp2 avg i(vsqp) from=5.6e-08 to=6.8e-08
-  meas tran iqn2 avg i(vsqn) from=5.6e-08 to=6.8e-08
-  meas tran iip4 avg i(vsip) from=8e-08 to=9.2e-08
-  meas tran iin4 avg i(vsin) from=8e-08 to=9.2e-08
-  meas tran iqp4 avg i(vsqp) from=8e-08 to=9.2e-08
-  meas tran iqn4 avg i(vsqn) from=8e-08 to=9.2e-08
-  meas tran iip8 avg i(vsip) from=1.04e-07 to=1.16e-07
-  meas tran iin8 avg i(vsin) from=1.04e-07 to=1.16e-07
-  meas tran iqp8 avg i(vsqp) from=1.04e-07 to=1.16e-07
-  meas tran iqn8 avg i(vsqn) from=1.04e-07 to=1.16e-07
-  meas tran iip16 avg i(vsip) from=1.28e-07 to=1.4e-07
-  meas tran iin16 avg i(vsin) from=1.28e-07 to=1.4e-07
-  meas tran iqp16 avg i(vsqp) from=1.28e-07 to=1.4e-07
-  meas tran iqn16 avg i(vsqn) from=1.28e-07 to=1.4e-07
-  meas tran iip31 avg i(vsip) from=1.52e-07 to=1.64e-07
-  meas tran iin31 avg i(vsin) from=1.52e-07 to=1.64e-07
-  meas tran iqp31 avg i(vsqp) from=1.52e-07 to=1.64e-07
-  meas tran iqn31 avg i(vsqn) from=1.52e-07 to=1.64e-07
+  meas tran iip1_start find v(charge_ip) at=3.2e-08
+  meas tran iip1_stop find v(charge_ip) at=4.4e-08
+  let iip1 = 1e-12*(iip1_stop - iip1_start)/(4.4e-08 - 3.2e-08)
+  meas tran iin1_start find v(charge_in) at=3.2e-08
+  meas tran iin1_stop find v(charge_in) at=4.4e-08
+  let iin1 = 1e-12*(iin1_stop - iin1_start)/(4.4e-08 - 3.2e-08)
+  meas tran iqp1_start find v(charge_qp) at=3.2e-08
+  meas tran iqp1_stop find v(charge_qp) at=4.4e-08
+  let iqp1 = 1e-12*(iqp1_stop - iqp1_start)/(4.4e-08 - 3.2e-08)
+  meas tran iqn1_start find v(charge_qn) at=3.2e-08
+  meas tran iqn1_stop find v(charge_qn) at=4.4e-08
+  let iqn1 = 1e-12*(iqn1_stop - iqn1_start)/(4.4e-08 - 3.2e-08)
+  meas tran iip2_start find v(charge_ip) at=5.6e-08
+  meas tran iip2_stop find v(charge_ip) at=6.8e-08
+  let iip2 = 1e-12*(iip2_stop - iip2_start)/(6.8e-08 - 5.6e-08)
+  meas tran iin2_start find v(charge_in) at=5.6e-08
+  meas tran iin2_stop find v(charge_in) at=6.8e-08
+  let iin2 = 1e-12*(iin2_stop - iin2_start)/(6.8e-08 - 5.6e-08)
+  meas tran iqp2_start find v(charge_qp) at=5.6e-08
+  meas tran iqp2_stop find v(charge_qp) at=6.8e-08
+  let iqp2 = 1e-12*(iqp2_stop - iqp2_start)/(6.8e-08 - 5.6e-08)
+  meas tran iqn2_start find v(charge_qn) at=5.6e-08
+  meas tran iqn2_stop find v(charge_qn) at=6.8e-08
+  let iqn2 = 1e-12*(iqn2_stop - iqn2_start)/(6.8e-08 - 5.6e-08)
+  meas tran iip4_start find v(charge_ip) at=8e-08
+  meas tran iip4_stop find v(charge_ip) at=9.2e-08
+  let iip4 = 1e-12*(iip4_stop - iip4_start)/(9.2e-08 - 8e-08)
+  meas tran iin4_start find v(charge_in) at=8e-08
+  meas tran iin4_stop find v(charge_in) at=9.2e-08
+  let iin4 = 1e-12*(iin4_stop - iin4_start)/(9.2e-08 - 8e-08)
+  meas tran iqp4_start find v(charge_qp) at=8e-08
+  meas tran iqp4_stop find v(charge_qp) at=9.2e-08
+  let iqp4 = 1e-12*(iqp4_stop - iqp4_start)/(9.2e-08 - 8e-08)
+  meas tran iqn4_start find v(charge_qn) at=8e-08
+  meas tran iqn4_stop find v(charge_qn) at=9.2e-08
+  let iqn4 = 1e-12*(iqn4_stop - iqn4_start)/(9.2e-08 - 8e-08)
+  meas tran iip8_start find v(charge_ip) at=1.04e-07
+  meas tran iip8_stop find v(charge_ip) at=1.16e-07
+  let iip8 = 1e-12*(iip8_stop - iip8_start)/(1.16e-07 - 1.04e-07)
+  meas tran iin8_start find v(charge_in) at=1.04e-07
+  meas tran iin8_stop find v(charge_in) at=1.16e-07
+  let iin8 = 1e-12*(iin8_stop - iin8_start)/(1.16e-07 - 1.04e-07)
+  meas tran iqp8_start find v(charge_qp) at=1.04e-07
+  meas tran iqp8_stop find v(charge_qp) at=1.16e-07
+  let iqp8 = 1e-12*(iqp8_stop - iqp8_start)/(1.16e-07 - 1.04e-07)
+  meas tran iqn8_start find v(charge_qn) at=1.04e-07
+  meas tran iqn8_stop find v(charge_qn) at=1.16e-07
+  let iqn8 = 1e-12*(iqn8_stop - iqn8_start)/(1.16e-07 - 1.04e-07)
+  meas tran iip16_start find v(charge_ip) at=1.28e-07
+  meas tran iip16_stop find v(charge_ip) at=1.4e-07
+  let iip16 = 1e-12*(iip16_stop - iip16_start)/(1.4e-07 - 1.28e-07)
+  meas tran iin16_start find v(charge_in) at=1.28e-07
+  meas tran iin16_stop find v(charge_in) at=1.4e-07
+  let iin16 = 1e-12*(iin16_stop - iin16_start)/(1.4e-07 - 1.28e-07)
+  meas tran iqp16_start find v(charge_qp) at=1.28e-07
+  meas tran iqp16_stop find v(charge_qp) at=1.4e-07
+  let iqp16 = 1e-12*(iqp16_stop - iqp16_start)/(1.4e-07 - 1.28e-07)
+  meas tran iqn16_start find v(charge_qn) at=1.28e-07
+  meas tran iqn16_stop find v(charge_qn) at=1.4e-07
+  let iqn16 = 1e-12*(iqn16_stop - iqn16_start)/(1.4e-07 - 1.28e-07)
+  meas tran iip31_start find v(charge_ip) at=1.52e-07
+  meas tran iip31_stop find v(charge_ip) at=1.64e-07
+  let iip31 = 1e-12*(iip31_stop - iip31_start)/(1.64e-07 - 1.52e-07)
+  meas tran iin31_start find v(charge_in) at=1.52e-07
+  meas tran iin31_stop find v(charge_in) at=1.64e-07
+  let iin31 = 1e-12*(iin31_stop - iin31_start)/(1.64e-07 - 1.52e-07)
+  meas tran iqp31_start find v(charge_qp) at=1.52e-07
+  meas tran iqp31_stop find v(charge_qp) at=1.64e-07
+  let iqp31 = 1e-12*(iqp31_stop - iqp31_start)/(1.64e-07 - 1.52e-07)
+  meas tran iqn31_start find v(charge_qn) at=1.52e-07
+  meas tran iqn31_stop find v(charge_qn) at=1.64e-07
+  let iqn31 = 1e-12*(iqn31_stop - iqn31_start)/(1.64e-07 - 1.52e-07)
   let ref_i = iip31 - iin31 - zero_i
   let ref_q = iqp31 - iqn31 - zero_q
   let gmax = -1e3

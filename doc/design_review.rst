@@ -319,3 +319,64 @@ table.
        drew 431.0 against 430.6 uW from VDDA. The supply relation that was run is
        VDDD from 1.08 V up to VDDA.
      - Whole-core readings by hand outside CI, extracted core, cells of commit 81b9645.
+
+Found while building the model
+------------------------------
+
+These came up while the real-number model was fitted to the extracted core and compared
+with its whole-core readings. The rows name the run behind each figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Averages of switched IF currents taken with ``meas ... avg`` moved from -250 to
+       -361 nA with where a 2 ns window fell against the LO edges, against -319.6 nA from
+       the integrated charge (typical, 500 MHz, no tone, by hand).
+     - serious
+     - The conversion deck and ``wdac_gain`` read every current from a charge meter in the
+       bench (a behavioural source into 1 pF). ``wdac_gain`` then read 0.409 dB of gain
+       spread at 1 GHz at fast (reltol 1e-4), against 0.529 dB with the averages.
+     - ``wdac_gain`` and ``model`` at every corner.
+   * - Fitted from 25 ns conversion runs, the model read the on-LO vector 0.55 dB above the
+       extracted core at typical. The IF pair leaks through the output conductance of its
+       mixer, array and detector (1.34 uS, 19.5 us on 26 pF), so the second half of the
+       window loses what the first half built up.
+     - serious
+     - The model takes each path's leak from a run with the IF pair started 30 mV apart and
+       integrates the decay exactly.
+     - ``agreement`` in ``sense`` at every corner. By hand against the final-cell readings:
+       0.12, 0.17 and 0.25 dB at typical, slow and fast.
+   * - The describing function of the DC curve of a slice pair put 0.21 dB of compression at
+       -10 dBm and 2.44 dB at 0 dBm at 500 MHz, against 0.33 and 3.27 dB from the conversion
+       runs, and the difference changed with the LO frequency.
+     - moderate
+     - The compression is a complex table at each LO frequency from tone pairs in the
+       conversion run, solved from both paths.
+     - ``p1db_dbm`` and ``dr_db`` of ``model``.
+   * - The conversion gain falls across the band (finding 22 above): -4.3 dB at 1 GHz and
+       +2.5 dB at 100 MHz against 500 MHz at typical, -5.7 and +3.0 dB at slow.
+     - moderate
+     - The model carries the gain and phase at every 0.1 GHz from 0.1 to 1.0 GHz, and the
+       dynamic range is averaged over them (44.3 dB at slow, the lowest). The 1 dB
+       compression magnitude follows the gain, so a level in LSB fits one LO frequency only.
+     - ``gain_100mhz_db`` and ``gain_1ghz_db`` of ``model``.
+   * - OVF rose at 80 LSB, set from whole-core readings on earlier cells. The model's 1 dB
+       compression at 500 MHz in the 500 kHz mode reads 78.1, 76.3 and 75.3 LSB at typical,
+       slow and fast.
+     - moderate
+     - ``OVERLOAD_LEVEL`` is 5670 LSB² (75.3 LSB), the fast corner's, so a reading 1 dB
+       compressed at 500 MHz sets OVF at every locked corner. Toward 1 GHz the magnitude
+       at 1 dB compression is lower and OVF rises later than 1 dB.
+     - ``logic_overload`` and the model bench of ``logic``.
+   * - The tone of a whole-core reading starts at t = 0 at its RF phase, so the coupling
+       capacitors hold a decaying offset of about -90 mV on RFG through the first 300 ns.
+     - minor
+     - None in the reading deck: a first half window read 31.55 mV with that start and
+       31.39 mV with the tone started at a zero crossing (typical, by hand). The model's
+       conversion deck changes the tone only where old and new waveforms meet.
+     - By hand, typical, final cells.

@@ -576,3 +576,62 @@ sim`` runs of the working deck, the first at typical and the second at the three
 not kept. The extra current now comes from a bench mirror of two kit NMOS whose reference
 follows INT, and its output device leaves saturation near ground as the mixer's own does.
 The bench prints the drop at the sampling instant (EN_N rising) instead.
+
+Averages of switched currents taken by the meas command
+--------------------------------------------------------
+
+The first conversion runs of the model took each IF current as ``meas tran ... avg`` over
+whole LO periods. With the LO running and no tone, the I difference read -250 to -361 nA
+over 2 ns windows that differed only in where they started against the LO edges, while the
+charge that the simulator itself integrated on a 1 pF meter read -319.6 nA for all of them
+(typical corner, LO at 500 MHz, by hand). The switching spikes are a few tens of ps wide,
+and the average of the stored waveform depends on which of them its window cuts. The model's
+conversion deck and ``wdac_gain`` now read every current from such a charge meter (a
+behavioural current source into 1 pF, in the bench only). The spread of the code-1 point
+that ``wdac_gain`` showed between near-identical netlists (0.27 to 0.74 dB at 1 GHz) came at
+least partly from this.
+
+The first conversion runs also took the quiet current from a segment right after the
+operating point and subtracted it from the tone segments, so a baseline that moved by tens
+of nA moved the -20 dBm point by up to 8 percent. Each level is now run at the tone's phase
+and half a turn later, and half the difference of the pair is the tone's own response.
+
+A tone switched on away from its zero crossing
+----------------------------------------------
+
+The coupling capacitors and the 50 kohm gate resistors of the input hold a step of the tone
+for about 190 ns, as an offset between RFG and RFR. A tone that starts at its peak leaves
+about -90 mV on RFG at -10 dBm. The model's conversion deck switches the tone, its level and
+its phase only where the old and new waveforms have the same value. The whole-core reading
+starts its tone at t = 0 with the RF phase of the reading, and the operating point takes the
+source at that value, so the first 300 ns or so of its window see a few tens of mV of offset
+that decays. A first half window run both ways by hand (typical, LO at 500 MHz, cells of this
+commit) read 31.55 mV with that start and 31.39 mV with the tone started at a zero crossing
+at t = 0, so the reading deck is left as it is.
+
+The IF leak that the first model missed
+---------------------------------------
+
+The first model, fitted from 25 ns conversion runs, read the on-LO vector 0.55 dB above the
+extracted core at typical (top plates, RF phase 98 degrees). Probing the IF nodes of a
+whole-core reading (by hand, typical, final cells) showed the first half of the window where
+the block runs put it (I 19.01 mV against 18.93, Q -24.55 against -25.04, tone less quiet)
+and the second half short (I 18.16 against 18.68, Q -21.61 against -24.50). The second half
+starts from the difference that the first half built up, and each IF pair leaks through the
+output conductance of its mixer, detector and array: 30 mV of P over N changes the quiet
+difference current by -40 nA (1.34 uS, a time constant of 19.5 us on 26 pF), alike for I and
+Q and for CHOP low and high. The model now takes this conductance from a short run of the
+conversion deck with the IF pair started 30 mV apart, and integrates the decay exactly. With
+it the model reads the same reading within 0.15 dB by hand.
+
+Compression from the DC curve of a slice pair
+---------------------------------------------
+
+The model first took its compression from a DC sweep of the gate difference at full code,
+as the describing function of that curve. At 500 MHz (typical, full code) this gave 0.21 dB
+at -10 dBm and 2.44 dB at 0 dBm, while the conversion runs read 0.33 dB and 3.27 dB, and
+the difference changed across the band. The first stage does not compress as a memoryless
+pair at these frequencies, so the model now takes a complex compression table at each LO
+frequency from the conversion run itself (-20 dBm as the small-signal reference, then -10,
+-6, -3 and 0 dBm, and +3 dBm at 500 MHz), solved from both paths at once, which also gives
+the phase that the vector turns by (about 1.6 degrees at 0 dBm at 500 MHz).

@@ -10,6 +10,13 @@ RTL = ["rtl/sensor_ctrl.sv"]
 BENCHES = {
     "controller_reset_tb": ["unknown_outputs", "reset_failures", "reset_cycles_checked", "reset_bits_checked"],
     "controller_overload_tb": ["overload_failures", "overload_checks", "reading_clocks_500k", "reading_clocks_250k"],
+    "controller_model_tb": ["failures", "checks", "model_readings"],
+}
+
+# Benches that run the controller around the real-number model, with the parameter file each reads
+MODEL_SOURCES = ["model/sensor_core_model.sv"]
+MODEL_PARAMETERS = {
+    "controller_model_tb": "tests/cases/model_parameters_typical.txt",
 }
 
 COMPILE_SECONDS = 120
@@ -53,24 +60,37 @@ def run(command, folder, log, seconds):
     return result
 
 
+def plusargs(root, name):
+    """Return the vvp plusargs of one testbench, which name the parameter file of a model bench."""
+    if name not in MODEL_PARAMETERS:
+        return []
+    parameters = Path(root).resolve() / MODEL_PARAMETERS[name]
+    if not parameters.is_file():
+        raise LogicError(f"{name}: parameter file {parameters} is missing")
+    return [f"+model_parameters={parameters}"]
+
+
 def run_bench(root, work, name):
     """Compile one testbench with the controller in Icarus, run it and return its counts."""
+    root = Path(root).resolve()
+    arguments = plusargs(root, name)
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    sources = [str(root / "benches" / f"{name}.sv")] + [str(root / path) for path in RTL]
+    paths = RTL + (MODEL_SOURCES if name in MODEL_PARAMETERS else [])
+    sources = [str(root / "benches" / f"{name}.sv")] + [str(root / path) for path in paths]
     compiled = work / f"{name}.vvp"
     compiled.unlink(missing_ok=True)
 
     # The controller takes the timescale of the testbench.
-    result = run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(root / "benches"), "-s", name,
-                  "-o", str(compiled)] + sources,
+    result = run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(root / "benches"),
+                  "-I", str(root / "model"), "-s", name, "-o", str(compiled)] + sources,
                  work, work / f"{name}.compile.log", COMPILE_SECONDS)
     if result.returncode != 0 or not compiled.is_file():
         first = next((line for line in result.stdout.splitlines() if "error" in line.lower()), "no message")
         raise LogicError(f"{name} does not compile: {first}")
 
     log = work / f"{name}.log"
-    result = run(["vvp", "-n", str(compiled)], work, log, RUN_SECONDS)
+    result = run(["vvp", "-n", str(compiled)] + arguments, work, log, RUN_SECONDS)
     if result.returncode != 0:
         raise LogicError(f"vvp {name} exited with {result.returncode} (log {log})")
     failed = [line for line in result.stdout.splitlines() if line.startswith("FAIL")]

@@ -3,6 +3,7 @@ import re
 import signal
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -263,7 +264,41 @@ def reading_values(raw, vddd):
     }
 
 
-def report(values, buffer_uw):
+class ModelRun(threading.Thread):
+    """The model's readings at this corner, from its own block runs, beside the transistor readings."""
+
+    def __init__(self, root, header, netlist, vdd, work, say):
+        super().__init__(daemon=True)
+        self.arguments = (root, header, netlist, vdd, work, say)
+        self.stop = threading.Event()
+        self.readings = None
+        self.failure = None
+
+    def run(self):
+        from . import fit, model
+        try:
+            self.readings = model.agreement_readings(*self.arguments, stop=self.stop)
+        except (ngspice.SimulationError, fit.FitError, model.ModelError, ValueError, OSError,
+                subprocess.TimeoutExpired) as error:
+            self.failure = str(error)
+        except Exception as error:  # a fault in the fit must still stop the bench with a message
+            self.failure = f"{type(error).__name__}: {error}"
+
+
+def agreement(model_readings, values):
+    """Model against transistors on the on-LO I^2 + Q^2, from the top plates and from the codes, in dB."""
+    quiet, on_lo = values["quiet"], values["on_lo"]
+    model_quiet, model_on = model_readings["quiet"], model_readings["on_lo"]
+    transistor_top = (on_lo["top_i"] - quiet["top_i"]) ** 2 + (on_lo["top_q"] - quiet["top_q"]) ** 2
+    model_top = (model_on["top_i"] - model_quiet["top_i"]) ** 2 + (model_on["top_q"] - model_quiet["top_q"]) ** 2
+    transistor_codes = (on_lo["code_i"] - quiet["code_i"]) ** 2 + (on_lo["code_q"] - quiet["code_q"]) ** 2
+    model_codes = (model_on["code_i"] - model_quiet["code_i"]) ** 2 + (model_on["code_q"] - model_quiet["code_q"]) ** 2
+    if min(transistor_top, model_top, transistor_codes, model_codes) <= 0:
+        raise ValueError("an on-LO reading shows no tone, so agreement has no meaning")
+    return 10 * math.log10(model_top / transistor_top), 10 * math.log10(model_codes / transistor_codes)
+
+
+def report(values, buffer_uw, model_readings):
     quiet, on_lo, off_lo, ripple = (values[name] for name in ("quiet", "on_lo", "off_lo", "ripple"))
     period = READING_CLOCKS * CLOCK_PERIOD
     on_top = ((on_lo["top_i"] - quiet["top_i"]) ** 2 + (on_lo["top_q"] - quiet["top_q"]) ** 2)
@@ -286,18 +321,27 @@ def report(values, buffer_uw):
         f"iq_ratio = {figures.iq_ratio(on_lo, quiet):.3f}",
         f"iq_gain_ratio = {figures.iq_gain_ratio(on_lo, values['on_lo_turned'], quiet):.3f}",
     ]
+    top_db, code_db = agreement(model_readings, values)
+    lines += [
+        f"code_i_model_on_lo = {model_readings['on_lo']['code_i']}",
+        f"code_q_model_on_lo = {model_readings['on_lo']['code_q']}",
+        f"model_minus_transistor_db = {top_db:.3f}",
+        f"agree_db = {abs(top_db):.3f}",
+        f"agree_code_db = {abs(code_db):.3f}",
+    ]
     return lines
 
 
 def main():
     root = Path.cwd()
     try:
-        environment = ngspice.bench_environment("SIGNOFF_VDDD")
+        environment = ngspice.bench_environment("SIGNOFF_VDDD", "SIGNOFF_VDD")
     except ngspice.SimulationError as error:
         print(f"sense: {error}", file=sys.stderr)
         return 2
     header, netlist, work = (environment[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     vddd = float(environment["SIGNOFF_VDDD"])
+    vdd = float(environment["SIGNOFF_VDD"])
     if not (root / "build/rtl/sensor_ctrl.vvp").is_file():
         print("sense: build/rtl/sensor_ctrl.vvp is missing; run make rtl", file=sys.stderr)
         return 2
@@ -310,7 +354,9 @@ def main():
     buffers = {}
     buffer_uw = {}
     failure = None
+    model_run = ModelRun(root, header, netlist, vdd, Path(work) / "model", say)
     try:
+        model_run.start()
         for name, frequency in BUFFER_RUNS.items():
             folder = Path(work) / name
             buffers[name] = (folder, *ngspice.start(buffer_deck(root, header, netlist, frequency), folder))
@@ -325,19 +371,25 @@ def main():
                 buffer_uw[name] = ngspice.finish(process, log, folder, ["lo_power_uw"])["lo_power_uw"]
             except ngspice.SimulationError as error:
                 raise ngspice.SimulationError(f"{name} failed: {error}") from None
+        model_run.join()
+        if model_run.failure:
+            raise ngspice.SimulationError(f"model: {model_run.failure}")
     except (ngspice.SimulationError, Stopped, OSError) as error:
         failure = str(error)
     except KeyboardInterrupt:
         failure = "stopped by an interrupt"
     finally:
         signal.signal(signal.SIGTERM, signal.SIG_IGN)
+        model_run.stop.set()
         stop(readings)
         stop_buffers(buffers)
+        if model_run.is_alive():
+            model_run.join()
     if failure:
         say(f"sense: {failure}; every reading was stopped")
         return 1
     try:
-        lines = report(values, buffer_uw)
+        lines = report(values, buffer_uw, model_run.readings)
     except ValueError as error:
         print(f"sense: {error}", file=sys.stderr)
         return 1

@@ -28,7 +28,7 @@ module sensor_ctrl (
   localparam int CONVERT_CLOCKS = 10;
   localparam int CHOP_STEPS     = 16;  // window steps between CHOP toggles
   // A level under 127^2 also flags every code at 0 or 255.
-  localparam int OVERLOAD_LEVEL = 6400;  // LSB^2, 80 LSB, the 1 dB compression point at slow and fast
+  localparam int OVERLOAD_LEVEL = 5670;  // LSB^2, 75.3 LSB, the model's 1 dB compression point at the fast corner
 
   typedef enum logic [2:0] {
     IDLE,

@@ -100,8 +100,12 @@ def test_sense_report_figures():
     off_lo = dict(quiet, code_i=128, code_q=129, top_i=0.0006 + 0.0015, top_q=0.0006 - 0.001)
     ripple = dict(quiet, code_i=126, code_q=128)
     turned = dict(quiet, code_i=127 + 36, code_q=128 + 48)
+    # The model reads the same quiet codes and a vector 0.2 dB longer on the top plates.
+    longer = 10 ** (0.2 / 20)
+    model_readings = {"quiet": dict(quiet), "on_lo": dict(on_lo, top_i=0.0006 + 0.056 * longer,
+                                                        top_q=0.0006 - 0.042 * longer)}
     lines = sense.report({"quiet": quiet, "on_lo": on_lo, "on_lo_turned": turned, "off_lo": off_lo,
-                          "ripple": ripple}, {"lo_buffer_500mhz": 60.0, "lo_buffer_1ghz": 120.0})
+                          "ripple": ripple}, {"lo_buffer_500mhz": 60.0, "lo_buffer_1ghz": 120.0}, model_readings)
     figures_by_name = dict(line.split(" = ") for line in lines)
     assert float(figures_by_name["tone_lsb"]) == pytest.approx(60.0)
     assert float(figures_by_name["reject_db"]) == pytest.approx(10 * math.log10(3600 / 2), abs=0.01)
@@ -114,6 +118,8 @@ def test_sense_report_figures():
     assert float(figures_by_name["iq_ratio"]) == pytest.approx(0.75)
     assert float(figures_by_name["iq_gain_ratio"]) == pytest.approx(1.0)
     assert int(figures_by_name["code_q_on_lo_turned"]) == 176
+    assert float(figures_by_name["agree_db"]) == pytest.approx(0.2, abs=1e-3)
+    assert float(figures_by_name["agree_code_db"]) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_iq_ratio_known_answer():

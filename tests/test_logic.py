@@ -1,3 +1,4 @@
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -7,6 +8,7 @@ from pecan_listen import logic
 CASES = Path(__file__).parent / "cases"
 RESET = logic.BENCHES["controller_reset_tb"]
 OVERLOAD = logic.BENCHES["controller_overload_tb"]
+MODEL = logic.BENCHES["controller_model_tb"]
 
 
 def test_reset_log_with_unknown_outputs():
@@ -74,4 +76,99 @@ def test_bench_that_stops_with_an_error_fails(tmp_path):
 
 def test_main_needs_its_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert logic.main() == 1
+
+
+def test_model_log():
+    counts = logic.parse_counts((CASES / "logic_model_good.log").read_text(), MODEL)
+    assert counts == {"failures": 0, "checks": 3449, "model_readings": 320}
+
+
+def test_model_log_that_stops_early_fails():
+    with pytest.raises(logic.LogicError, match="missing counts: failures, checks, model_readings"):
+        logic.parse_counts((CASES / "logic_model_truncated.log").read_text(), MODEL)
+
+
+def test_model_log_with_a_garbled_count_fails():
+    with pytest.raises(logic.LogicError, match="garbled count failures"):
+        logic.parse_counts((CASES / "logic_model_garbled.log").read_text(), MODEL)
+
+
+def test_count_names_are_unique():
+    names = [name for counts in logic.BENCHES.values() for name in counts]
+    assert len(names) == len(set(names))
+
+
+def test_reset_failures_do_not_stand_in_for_failures():
+    with pytest.raises(logic.LogicError, match="missing counts: failures"):
+        logic.parse_counts("reset_failures = 0\noverload_failures = 0\nchecks = 3\nmodel_readings = 1\n", MODEL)
+
+
+def recording_run(commands, stdout, exit_code=0):
+    """Stand-in for logic.run that records each command and compiles nothing."""
+    def run(command, folder, log, seconds):
+        commands.append(command)
+        if command[0] == "iverilog":
+            Path(command[command.index("-o") + 1]).write_text("")
+            return subprocess.CompletedProcess(command, 0, stdout="")
+        return subprocess.CompletedProcess(command, exit_code, stdout=stdout)
+    return run
+
+
+def model_root(folder):
+    for path in ["benches/controller_model_tb.sv", "rtl/sensor_ctrl.sv", "model/sensor_core_model.sv",
+                 logic.MODEL_PARAMETERS["controller_model_tb"]]:
+        (folder / path).parent.mkdir(parents=True, exist_ok=True)
+        (folder / path).write_text("")
+    return folder
+
+
+def test_model_bench_gets_the_model_and_its_parameters(tmp_path, monkeypatch):
+    root = model_root(tmp_path / "root")
+    commands = []
+    monkeypatch.setattr(logic, "run", recording_run(commands, (CASES / "logic_model_good.log").read_text()))
+    counts = logic.run_bench(root, tmp_path / "work", "controller_model_tb")
+    assert counts["failures"] == 0
+
+    compile_command, run_command = commands
+    assert str(root.resolve() / "model/sensor_core_model.sv") in compile_command
+    parameters = root.resolve() / "tests/cases/model_parameters_typical.txt"
+    assert run_command == ["vvp", "-n", str((tmp_path / "work").resolve() / "controller_model_tb.vvp"),
+                           f"+model_parameters={parameters}"]
+
+
+def test_other_benches_get_neither(tmp_path, monkeypatch):
+    root = model_root(tmp_path / "root")
+    (root / "benches/controller_reset_tb.sv").write_text("")
+    commands = []
+    monkeypatch.setattr(logic, "run", recording_run(commands, (CASES / "logic_reset_unknown.log").read_text()))
+    logic.run_bench(root, tmp_path / "work", "controller_reset_tb")
+    compile_command, run_command = commands
+    assert not any("sensor_core_model" in word for word in compile_command)
+    assert not any(word.startswith("+") for word in run_command)
+
+
+def test_missing_parameter_file_fails_before_compiling(tmp_path, monkeypatch):
+    root = model_root(tmp_path / "root")
+    (root / logic.MODEL_PARAMETERS["controller_model_tb"]).unlink()
+    commands = []
+    monkeypatch.setattr(logic, "run", recording_run(commands, ""))
+    with pytest.raises(logic.LogicError, match="parameter file .* is missing"):
+        logic.run_bench(root, tmp_path / "work", "controller_model_tb")
+    assert commands == []
+
+
+def test_model_bench_that_stops_with_an_error_fails(tmp_path, monkeypatch):
+    root = model_root(tmp_path / "root")
+    log = "failures = 0\nchecks = 1\nmodel_readings = 1\n"
+    monkeypatch.setattr(logic, "run", recording_run([], log, exit_code=1))
+    with pytest.raises(logic.LogicError, match="exited with 1"):
+        logic.run_bench(root, tmp_path / "work", "controller_model_tb")
+
+
+def test_main_fails_on_a_missing_parameter_file(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "work"))
+    monkeypatch.setattr(logic, "BENCHES", {"controller_model_tb": MODEL})
+    monkeypatch.setattr(logic, "run", recording_run([], ""))
     assert logic.main() == 1

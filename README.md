@@ -76,8 +76,8 @@ rows they move were run again with `signoff sim` or by hand on the final cells (
 table): the unit-source diode went back to its full current, and the on-LO tone's RF phase
 moved to 98 degrees. The schematic columns come from `signoff sim` on commit 64e3325,
 with the wdac and mixer as schematics and their main wire loads estimated, before the keeper
-slice, the comparator's new latch and the cut bias currents. No figure here comes from the
-model, which is not built yet.
+slice, the comparator's new latch and the cut bias currents. The model's figures are in
+their own table below.
 
 | Row | Limit | Schematic typ | Schematic slow | Schematic fast | Extracted typ | Extracted slow | Extracted fast |
 |---|---|---|---|---|---|---|---|
@@ -121,20 +121,21 @@ fast, `make offset-corners` and the whole-core no-input readings of `make quiet-
 are in `doc/offset_corners.rst`.
 
 Block rows from the same clean-clone run of commit b3e7a17, except the four wdac_gain rows,
-which come from `signoff sim` of `wdac_gain` on the final cells at reltol 1e-4. Benches that
-hold the wdac or a mixer simulate their extracted netlists, and the other blocks are
-schematics. In the run of b3e7a17 the unit-source diode ran at a quarter of its current,
-which moved the IF current by under 1 percent and the rows below by as little, and read a
-1 GHz gain spread of 0.565 dB at fast. The final cells read 0.529 dB there, which is listed
-in `signoff/pending`.
+which come from hand runs of the `wdac_gain` deck with the corner headers and cells that
+`signoff sim` gives it, on the final cells at reltol 1e-4, with every IF current read from a
+charge meter (`doc/failures.rst`, averages of switched currents). Benches that hold the wdac
+or a mixer simulate their extracted netlists, and the other blocks are schematics. In the run
+of b3e7a17 the unit-source diode ran at a quarter of its current, which moved the IF current
+by under 1 percent and the rows below by as little. With the averages that the bench used
+before, the final cells read a 1 GHz gain spread of 0.529 dB at fast.
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
 | offset | at most 4 LSB | 0.5 to 2.5 (10 samples) |  |  |
-| wdac_gain_spread_500mhz | at most 0.5 dB | 0.133 | 0.17 | 0.169 |
-| wdac_phase_spread_500mhz | at most 10 deg | 0.861 | 0.15 | 1.01 |
-| wdac_gain_spread_1ghz | at most 0.5 dB | 0.354 | 0.275 | 0.529 |
-| wdac_phase_spread_1ghz | at most 10 deg | 1.55 | 0.667 | 1.53 |
+| wdac_gain_spread_500mhz | at most 0.5 dB | 0.173 | 0.17 | 0.173 |
+| wdac_phase_spread_500mhz | at most 10 deg | 0.533 | 0.149 | 0.951 |
+| wdac_gain_spread_1ghz | at most 0.5 dB | 0.353 | 0.288 | 0.409 |
+| wdac_phase_spread_1ghz | at most 10 deg | 1.01 | 0.171 | 1.57 |
 | if_drop | at most 0.44 V | 0.315 to 0.333 (1.08 to 1.32 V, 0 to 85 C) | 0.281 to 0.298 (1.08 to 1.32 V, 0 to 85 C) | 0.355 to 0.371 (1.08 to 1.32 V, 0 to 85 C) |
 | if_drop_250k | at most 0.44 V | 0.315 to 0.332 (1.08 to 1.32 V, 0 to 85 C) | 0.28 to 0.298 (1.08 to 1.32 V, 0 to 85 C) | 0.355 to 0.37 (1.08 to 1.32 V, 0 to 85 C) |
 | if_mirror_drain | at most 50 mV | 1.25 to 14.8 (1.08 to 1.32 V, 0 to 85 C) | 6.23 to 28.4 (1.08 to 1.32 V, 0 to 85 C) | 1.87 to 16.7 (1.08 to 1.32 V, 0 to 85 C) |
@@ -173,6 +174,32 @@ The crossed corners of the specification's ranges are in `doc/crossings.rst`. Th
 threshold leaves its rows at six crossings, counting mismatch samples, which is listed in
 `signoff/pending`. The first-step error of `cdac_settle` stays within -0.027 to +0.022 LSB
 at all 11 crossings.
+
+### Real-number model
+
+The model (`model/sensor_core_model.sv`) is fitted at each corner from the block runs of the
+`model` bench on the extracted wdac and mixer, and driven by the controller in Icarus. The
+figures below come from `signoff sim` of `model` at the three corners and over 10 mismatch
+samples at typical, on the cells and decks of this commit except that the band runs then took
+100 time points a period instead of 50 (by hand, before the final CI run). The noise in the
+dynamic range is an estimate from .noise of the first stage and mirrors, chopped by the
+square LO and integrated over the window, with the quantization of both codes.
+
+| Figure | Limit | typical | slow | fast |
+|---|---|---|---|---|
+| dr_db, 250 kHz mode, mean over 0.1 to 1.0 GHz | at least 25 (stretch 28) | 45.73 | 44.34 | 45.19 |
+| p1db_dbm, lowest over the band | stretch, at least -3 | -5.75 | -7.02 | -4.69 |
+| p1db at 500 MHz, 500 kHz mode (dBm / LSB) | | -5.65 / 78.1 | -6.36 / 76.3 | -4.46 / 75.3 |
+| reject_db, 500 MHz, 500 kHz mode, worst of 8 tone phases | at least 26 | 31.18 | 31.70 | 29.72 |
+| reject_band_db, codes / top plates, 250 kHz mode | | 28.54 / 33.43 | 28.06 / 33.76 | 27.31 / 33.36 |
+| gain at 0.1 and 1.0 GHz against 500 MHz (dB) | | +2.47 / -4.33 | +3.04 / -5.69 | +2.70 / -4.72 |
+| On-LO codes, model / extracted core | | 159/87 / 159/88 | 159/83 / 158/84 | 160/99 / 161/102 |
+| Model less transistors, on-LO I² + Q², top plates / codes (dB) | agree_db at most 0.5 | +0.12 / +0.13 | +0.17 / +0.23 | +0.25 / +0.22 |
+
+The last row compares the model with the whole-core readings of the final cells at RF phase 98
+degrees (by hand); `sense` prints agree_db from its own block runs in CI. The controller's OVF
+level, 5670 LSB² (75.3 LSB), is the model's 1 dB compression magnitude at 500 MHz at the fast
+corner.
 
 ### Controller
 
@@ -247,6 +274,7 @@ and block bench of `signoff/sensor.toml` simulates the extracted netlists.
 |---|---|
 | `sense` | Five whole-core readings side by side, each a one-thread ngspice process with the controller in d_cosim: no input, a -10 dBm tone on a 500 MHz LO at an RF phase of 100 degrees, the same tone at 190 degrees, the same tone at LO + 2.5 f_w, and no input with 20 mVpp square ripple at the SAR clock on VDDA, all at f_w = 500 kHz. A reading is the deck `benches/sense_reading.sp`, which a short run deck includes after the corner header, the cells, `cells/sensor_core.sp` and its `.param` lines (`tone`, `tone_frequency`, `tone_phase`, `tone_dbm`, `ripple_vpp`, `fw_sel`). The deck prints these parameters as ngspice took them before the transient, and the driver stops every reading when one differs from its request by more than one part in a million. The run decks stay in `build/signoff/sensor.sim.sense/spec/sense/CORNER/NAME/reading.sp`, and one reading is rerun by hand with `ngspice -b reading.sp` in that folder, after editing its `.param` lines if needed. It prints the codes of each reading, `tone_lsb`, `flags`, `reject_db`, `reject_analog_db` (from the top-plate voltages before the first decision, a diagnostic), `ripple_lsb`, `power_uw` (VDDA over the 79-clock cycle ending at VALID), `lo_buffer_uw_500mhz` and `lo_buffer_uw_1ghz` (both mixers' LO buffers with INT high, `benches/lo_buffer_power.sp` at this corner, two short runs beside the readings), `power_1ghz_uw` (`power_uw` plus the buffers' increase from 500 MHz to 1 GHz over the 64.5 clocks that INT is high), `iq_ratio` (the smaller over the larger of I and Q of the on-LO reading less the no-input codes) and `iq_gain_ratio` (the smaller over the larger of the I and Q path gains, each the length of its codes in the two on-LO readings less the no-input codes). |
 | `offset` | Per mismatch sample: one mixer integrating onto its array for a whole window with the LO static, which gives the corner's IF current, side capacitance and IF levels, then both comparators on a slow ramp at the top plates' conversion common mode (`benches/comparator_offset.sp`), then wdac, both mixers and their arrays over a window with the LO running and no input. The window is compressed in time: each half is run at the mean IF level of that half, 16 steps of 4 ns through the Hann table, and its charge is scaled to the real half window. The pumped charge per LO cycle does not depend on the code because the bias is constant. It prints the code distance from 127.5 (worst of I and Q), the summed analog offset, the terms, and the mixer term with CHOP held low. The returned code is floor(127.5 + comparator + mixer), with the comparator threshold and the IF difference IFP - IFN in LSB as the decks print them (the sign chain is written beside `offset_code` in `pecan_listen/figures.py`). |
+| `model` | Block runs at the corner, the fit (`pecan_listen/fit.py`) and the real-number model (`model/sensor_core_model.sv`) driven by the controller in Icarus (`benches/model_readings_tb.sv`). The block runs are plain decks under `benches/`: `model_codes.sp` (AC of bias, wdac_rf, wdac and both mixers with the LO held, FP - FN and the gate difference per source volt at every window code from 0.1 to 1.0 GHz, and the IF current), `model_conversion.sp` (the same blocks with both arrays and the detector and the LO running, full code: the quiet IF differences, then tone pairs at -20 to +3 dBm, each at the RF phase and half a turn on, read through charge meters), `model_noise.sp` (.noise of the IF difference currents at codes 0 and 31), `model_array.sp` (AC of one array with its comparator: IF capacitance and top-plate transfer), `model_detector.sp` (DC threshold of the detector) and `comparator_offset.sp`. At a corner it prints dr_db (250 kHz mode, LO at 0.1 to 1.0 GHz, the noise an estimate from .noise), p1db_dbm, reject_db and the band figures; a mismatch sample runs only what reject_db needs, at 500 MHz in the 500 kHz mode. |
 | `if_common_mode` | Bias, wdac_rf, wdac at code 0, both mixers with the LO held in one phase, their arrays and the detector: a 2 us window in the 500 kHz mode and a 4 us window in the 250 kHz mode. It prints the IF current, SP - FP, the distance of the k mirror drains from FP and the common-mode drop, at 1.08, 1.2 and 1.32 V and at 0, 27 and 85 C at every corner. |
 | `wdac_gain` | wdac, both mixers and their arrays at codes 0, 1, 2, 4, 8, 16 and 31 with a tone on a 0.5 and a 1.0 GHz LO, gain and phase per slice against code 31. |
 | `wdac_headroom` | Every slice on, -10 and -5 dBm at 500 MHz: unit-source VDS - VDSAT and input-pair VSD - VDSAT at their worst instant. |
