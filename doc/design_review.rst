@@ -339,8 +339,9 @@ with its whole-core readings. The rows name the run behind each figure.
        the integrated charge (typical, 500 MHz, no tone, by hand).
      - serious
      - The conversion deck and ``wdac_gain`` read every current from a charge meter in the
-       bench (a behavioural source into 1 pF). ``wdac_gain`` then read 0.409 dB of gain
-       spread at 1 GHz at fast (reltol 1e-4), against 0.529 dB with the averages.
+       bench (a behavioural source into 1 pF). ``wdac_gain`` then read 0.241, 0.288 and 0.409 dB
+       of gain spread at 1 GHz at typical, slow and fast (reltol 1e-4, CI run of commit
+       17232cd), against 0.529 dB at fast with the averages.
      - ``wdac_gain`` and ``model`` at every corner.
    * - Fitted from 25 ns conversion runs, the model read the on-LO vector 0.55 dB above the
        extracted core at typical. The IF pair leaks through the output conductance of its
@@ -349,8 +350,8 @@ with its whole-core readings. The rows name the run behind each figure.
      - serious
      - The model takes each path's leak from a run with the IF pair started 30 mV apart and
        integrates the decay exactly.
-     - ``agreement`` in ``sense`` at every corner. By hand against the final-cell readings:
-       0.12, 0.17 and 0.25 dB at typical, slow and fast.
+     - ``agreement`` in ``sense`` at every corner: 0.120, 0.169 and 0.250 dB at typical, slow
+       and fast in the clean-clone CI run of commit 17232cd.
    * - The describing function of the DC curve of a slice pair put 0.21 dB of compression at
        -10 dBm and 2.44 dB at 0 dBm at 500 MHz, against 0.33 and 3.27 dB from the conversion
        runs, and the difference changed with the LO frequency.
@@ -362,7 +363,8 @@ with its whole-core readings. The rows name the run behind each figure.
        +2.5 dB at 100 MHz against 500 MHz at typical, -5.7 and +3.0 dB at slow.
      - moderate
      - The model carries the gain and phase at every 0.1 GHz from 0.1 to 1.0 GHz, and the
-       dynamic range is averaged over them (44.3 dB at slow, the lowest). The 1 dB
+       dynamic range is averaged over them (44.29 dB at slow, the lowest, in the CI run of
+       commit 17232cd). The 1 dB
        compression magnitude follows the gain, so a level in LSB fits one LO frequency only.
      - ``gain_100mhz_db`` and ``gain_1ghz_db`` of ``model``.
    * - OVF rose at 80 LSB, set from whole-core readings on earlier cells. The model's 1 dB

@@ -8,7 +8,7 @@ The controller therefore raises OVF in two cases:
 
 - SAT ended the integration, because an IF node fell 0.6 V below VDDA.
 - The reading lies beyond the linear range, which is when (I - 128)² + (Q - 128)² of the
-  decided codes exceeds 6400 LSB² (80 LSB, ``OVERLOAD_LEVEL`` in ``rtl/sensor_ctrl.sv``).
+  decided codes exceeds 5670 LSB² (75.3 LSB, ``OVERLOAD_LEVEL`` in ``rtl/sensor_ctrl.sv``).
 
 A level under 127² also covers every code at 0 or 255, so a clipped component always sets
 OVF whatever the tone's phase.
@@ -74,15 +74,25 @@ third-order term does, so the 1 dB point follows from the nearest reading:
      - 81.6
 
 Interpolating the compression linearly between the two readings around 1 dB gives -5.7 dBm
-and 79.9 LSB at slow, and -3.6 dBm and 80.2 LSB at fast. We set the level at 80 LSB, the
-lowest of these, so that a reading 1 dB compressed at any locked corner sets OVF. At
-typical OVF then rises at about 0.8 dB of compression. The level is measured from code 128
-while the quiet codes are 127, which moves the threshold by at most 1.4 LSB with the tone's
-phase. The real-number model will place the level again from its own compression curve at
-every corner.
+and 79.9 LSB at slow, and -3.6 dBm and 80.2 LSB at fast. The level was first set at 80 LSB
+from these readings.
 
-The input 1 dB compression point at the worst corner is therefore -5.6 dBm, short of the
--3 dBm of the stretch row, and a -10 dBm tone sits 4 to 6 dB under it.
+The real-number model now places it. The ``model`` bench sweeps the input from -14 to +4 dBm
+at four RF phases at 500 MHz in the 500 kHz mode, and reads the 1 dB compression from the
+top plates with each component held to the code range, so full scale counts. In the
+clean-clone CI run of commit 17232cd it gives -5.65 dBm and 78.1 LSB at typical, -6.36 dBm
+and 76.3 LSB at slow, and -4.46 dBm and 75.3 LSB at fast. The level is
+5670 LSB² (75.3 LSB), the lowest of these, so that a reading 1 dB compressed at any locked
+corner sets OVF, and at typical OVF rises at about 0.9 dB of compression. The level is
+measured from code 128 while the quiet codes are 127, which moves the threshold by at most
+1.4 LSB with the tone's phase.
+
+The conversion gain falls by about 5 dB from 500 MHz to 1 GHz (``gain_1ghz_db`` of the
+model), and the magnitude at 1 dB compression falls with it, so toward the top of the band
+OVF rises only once a reading is compressed by more than 1 dB. Over the band in the 250 kHz
+mode the model's input 1 dB compression lies between -7.22 dBm (slow, 0.9 GHz) and -2.38 dBm
+(fast, 0.1 GHz), short of the -3 dBm of the stretch row at its lowest, and a -10 dBm tone sits
+3 to 7 dB under it.
 
 Saturation on the whole core
 ----------------------------

@@ -121,9 +121,8 @@ fast, `make offset-corners` and the whole-core no-input readings of `make quiet-
 are in `doc/offset_corners.rst`.
 
 Block rows from the same clean-clone run of commit b3e7a17, except the four wdac_gain rows,
-which come from hand runs of the `wdac_gain` deck with the corner headers and cells that
-`signoff sim` gives it, on the final cells at reltol 1e-4, with every IF current read from a
-charge meter (`doc/failures.rst`, averages of switched currents). Benches that hold the wdac
+which come from the clean-clone CI run of commit 17232cd, at reltol 1e-4 with every IF
+current read from a charge meter (`doc/failures.rst`, averages of switched currents). Benches that hold the wdac
 or a mixer simulate their extracted netlists, and the other blocks are schematics. In the run
 of b3e7a17 the unit-source diode ran at a quarter of its current, which moved the IF current
 by under 1 percent and the rows below by as little. With the averages that the bench used
@@ -132,10 +131,10 @@ before, the final cells read a 1 GHz gain spread of 0.529 dB at fast.
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
 | offset | at most 4 LSB | 0.5 to 2.5 (10 samples) |  |  |
-| wdac_gain_spread_500mhz | at most 0.5 dB | 0.173 | 0.17 | 0.173 |
-| wdac_phase_spread_500mhz | at most 10 deg | 0.533 | 0.149 | 0.951 |
-| wdac_gain_spread_1ghz | at most 0.5 dB | 0.353 | 0.288 | 0.409 |
-| wdac_phase_spread_1ghz | at most 10 deg | 1.01 | 0.171 | 1.57 |
+| wdac_gain_spread_500mhz | at most 0.5 dB | 0.136 | 0.17 | 0.173 |
+| wdac_phase_spread_500mhz | at most 10 deg | 0.782 | 0.149 | 0.951 |
+| wdac_gain_spread_1ghz | at most 0.5 dB | 0.241 | 0.288 | 0.409 |
+| wdac_phase_spread_1ghz | at most 10 deg | 1.28 | 0.171 | 1.57 |
 | if_drop | at most 0.44 V | 0.315 to 0.333 (1.08 to 1.32 V, 0 to 85 C) | 0.281 to 0.298 (1.08 to 1.32 V, 0 to 85 C) | 0.355 to 0.371 (1.08 to 1.32 V, 0 to 85 C) |
 | if_drop_250k | at most 0.44 V | 0.315 to 0.332 (1.08 to 1.32 V, 0 to 85 C) | 0.28 to 0.298 (1.08 to 1.32 V, 0 to 85 C) | 0.355 to 0.37 (1.08 to 1.32 V, 0 to 85 C) |
 | if_mirror_drain | at most 50 mV | 1.25 to 14.8 (1.08 to 1.32 V, 0 to 85 C) | 6.23 to 28.4 (1.08 to 1.32 V, 0 to 85 C) | 1.87 to 16.7 (1.08 to 1.32 V, 0 to 85 C) |
@@ -179,32 +178,32 @@ at all 11 crossings.
 
 The model (`model/sensor_core_model.sv`) is fitted at each corner from the block runs of the
 `model` bench on the extracted wdac and mixer, and driven by the controller in Icarus. The
-figures below come from `signoff sim` of `model` at the three corners and over 10 mismatch
-samples at typical, on the cells and decks of this commit except that the band runs then took
-100 time points a period instead of 50 (by hand, before the final CI run). The noise in the
+figures below come from the clean-clone CI run of commit 17232cd (see CI time), `model` at
+the three corners and over 10 mismatch samples at typical. The noise in the
 dynamic range is an estimate from .noise of the first stage and mirrors, chopped by the
 square LO and integrated over the window, with the quantization of both codes.
 
 | Figure | Limit | typical | slow | fast |
 |---|---|---|---|---|
-| dr_db, 250 kHz mode, mean over 0.1 to 1.0 GHz | at least 25 (stretch 28) | 45.73 | 44.34 | 45.19 |
-| p1db_dbm, lowest over the band | stretch, at least -3 | -5.75 | -7.02 | -4.69 |
+| dr_db, 250 kHz mode, mean over 0.1 to 1.0 GHz | at least 25 (stretch 28) | 45.75 | 44.29 | 45.15 |
+| p1db_dbm, lowest over the band | stretch, at least -3 | -5.78 | -7.22 | -4.72 |
 | p1db at 500 MHz, 500 kHz mode (dBm / LSB) | | -5.65 / 78.1 | -6.36 / 76.3 | -4.46 / 75.3 |
-| reject_db, 500 MHz, 500 kHz mode, worst of 8 tone phases | at least 26 | 31.18 | 31.70 | 29.72 |
-| reject_band_db, codes / top plates, 250 kHz mode | | 28.54 / 33.43 | 28.06 / 33.76 | 27.31 / 33.36 |
-| gain at 0.1 and 1.0 GHz against 500 MHz (dB) | | +2.47 / -4.33 | +3.04 / -5.69 | +2.70 / -4.72 |
+| reject_db, 500 MHz, 500 kHz mode, worst of 8 tone phases | at least 26 (10 samples: 31.03 to 31.57) | 31.18 | 31.70 | 29.72 |
+| reject_band_db, codes / top plates, 250 kHz mode | | 28.31 / 33.38 | 28.06 / 33.75 | 27.31 / 33.34 |
+| gain at 0.1 and 1.0 GHz against 500 MHz (dB) | | +2.55 / -4.30 | +3.07 / -5.69 | +2.55 / -4.82 |
 | On-LO codes, model / extracted core | | 159/87 / 159/88 | 159/83 / 158/84 | 160/99 / 161/102 |
-| Model less transistors, on-LO I² + Q², top plates / codes (dB) | agree_db at most 0.5 | +0.12 / +0.13 | +0.17 / +0.23 | +0.25 / +0.22 |
+| agree_db, model less transistors, on-LO I² + Q², top plates / codes (dB) | at most 0.5 | +0.120 / +0.133 | +0.169 / +0.226 | +0.250 / +0.371 |
 
-The last row compares the model with the whole-core readings of the final cells at RF phase 98
-degrees (by hand); `sense` prints agree_db from its own block runs in CI. The controller's OVF
+The last row is `sense` in the same run, with the model from its own block runs at each corner
+and the RF phase of 98 degrees. The on-LO codes row compares the model bench with whole-core
+readings of the same cells run by hand. The controller's OVF
 level, 5670 LSB² (75.3 LSB), is the model's 1 dB compression magnitude at 500 MHz at the fast
 corner.
 
 ### Controller
 
 The controller's rows come from `make flow` and `make logic` on `rtl/sensor_ctrl.sv` of
-commit 39c0b72, with the overload level at 6400 LSB² (80 LSB). The flow is the kit's stock
+commit 39c0b72, with the overload level at 6400 LSB² (80 LSB), since moved to 5670 LSB². The flow is the kit's stock
 ORFS flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5% derate on
 cell and net delays, and it took 5.5 to 9.5 minutes on two cores in our runs, the longest
 beside the readings of a CI run.
@@ -287,7 +286,7 @@ and block bench of `signoff/sensor.toml` simulates the extracted netlists.
 | `mixer_mirror` (in `signoff/mixer.toml`) | The drawn mixer with folding-diode fingers and the cascode replica written in the deck: k, the IF current over the folding-diode current, with the IF at VDDA. |
 | `sat_recovery` | Both arrays and the detector after an overflowed reading: the time from RS_N falling to SAT low. |
 | `sat_stop` | The whole core with the controller in d_cosim, the LO static and no RF, and 20 uA more drawn from IFIP by a bench mirror while INT is high. It prints the IF drop at which SAT rises, the clocks from SAT to INT falling and to window code 0, the drop at the sampling instant, OVF and the I code. |
-| `logic` | The controller's two Icarus testbenches, no corners. The reset test (`benches/controller_reset_tb.sv`) starts a reading in each mode and asserts RST_N at every clock of it, from the edge that samples START to the one after VALID (82 clocks at 500 kHz, 146 at 250 kHz), at the rising edge, the falling edge and 0.37 and 0.81 of a period after the rising edge, and holds it for one to three clocks. On both edges of every clock it counts the output bits that are X or Z, and under reset it compares the outputs with their reset values (all low but BIF). After each release the outputs must be idle and a full reading must return the codes of a comparator stand-in. The controller sets OVF when SAT ended the integration or when (I - 128)² + (Q - 128)² of the codes exceeds `OVERLOAD_LEVEL` in `rtl/sensor_ctrl.sv`, 6400 LSB² (80 LSB), the input 1 dB compression point at slow and fast (`doc/overload.rst`). The overload bench (`benches/controller_overload_tb.sv`) forces the comparators so that the SAR settles on chosen codes and checks OVF against the controller's own level: vectors just inside and just beyond the level every 45 degrees in the 500 kHz mode and at 0, 45 and 90 degrees in the 250 kHz mode, the last code inside and the first beyond at every code of either component, clipped codes, and SAT raised at three phases of a clock in mid-integration (INT low and T at 0 within 2.5 to 3.5 clocks, OVF set) and in the last integration clock. It also checks the reading's length, 79 clocks in the 500 kHz mode and 143 in the 250 kHz mode between two VALID pulses with START held high, and 80 and 144 from the edge that samples START. It prints `unknown_outputs`, `reset_failures`, `overload_failures`, the cycles and output bits checked, and the reading lengths. |
+| `logic` | The controller's three Icarus testbenches, no corners. The reset test (`benches/controller_reset_tb.sv`) starts a reading in each mode and asserts RST_N at every clock of it, from the edge that samples START to the one after VALID (82 clocks at 500 kHz, 146 at 250 kHz), at the rising edge, the falling edge and 0.37 and 0.81 of a period after the rising edge, and holds it for one to three clocks. On both edges of every clock it counts the output bits that are X or Z, and under reset it compares the outputs with their reset values (all low but BIF). After each release the outputs must be idle and a full reading must return the codes of a comparator stand-in. The controller sets OVF when SAT ended the integration or when (I - 128)² + (Q - 128)² of the codes exceeds `OVERLOAD_LEVEL` in `rtl/sensor_ctrl.sv`, 5670 LSB² (75.3 LSB), the model's 1 dB compression magnitude at fast (`doc/overload.rst`). The overload bench (`benches/controller_overload_tb.sv`) forces the comparators so that the SAR settles on chosen codes and checks OVF against the controller's own level: vectors just inside and just beyond the level every 45 degrees in the 500 kHz mode and at 0, 45 and 90 degrees in the 250 kHz mode, the last code inside and the first beyond at every code of either component, clipped codes, and SAT raised at three phases of a clock in mid-integration (INT low and T at 0 within 2.5 to 3.5 clocks, OVF set) and in the last integration clock. It also checks the reading's length, 79 clocks in the 500 kHz mode and 143 in the 250 kHz mode between two VALID pulses with START held high, and 80 and 144 from the edge that samples START. The model bench (`benches/controller_model_tb.sv`) runs the controller around the real-number model with the fitted parameter set in `tests/cases/model_parameters_typical.txt` and checks 3,449 items against an ideal window sequence of its own: codes and top plates of known tones on and off the LO in both modes, OVF at an overdrive at 0, 45 and 90 degrees, START during a reading, RST_N at every clock of a reading, back-to-back readings and SAT in the last two integration clocks. It prints `unknown_outputs`, `reset_failures`, `overload_failures`, `failures` and the counts of checks, cycles, bits and readings, and the reading lengths. |
 | `flow` | `rtl/sensor_ctrl.sv` through the kit's stock ORFS flow with `flow/config.mk` and `flow/constraint.sdc` (CLK at 32 MHz, 5% derate, the platform's slow and fast Liberty), then the kit's KLayout deck (main, antenna and density sets) on the final GDS, no corners. It prints `setup_slack_ns` and `hold_slack_ns`, each the worst of both Liberty corners, and `violations`, the sum of routing DRC violations, antenna-violating nets and KLayout markers. The global density rules are named in the output and not counted, because they are judged over the whole chip. It also prints each corner's slacks, the cell and flip-flop counts and the areas. |
 
 Every deck that resolves a comparator decision runs at reltol 1e-5. The whole-core
@@ -347,35 +346,27 @@ average of 7 to 10 on the 8 cores. The cheaper readings ran four side by side in
 
 ### CI time
 
-The clean-clone run of `.ci/run` on commit b3e7a17, with an empty HOME, took 66 minutes
-(3,964 s) on the 8 cores. Other simulations shared the machine for most of it (a
-`wdac_gain` run of three processes at normal priority, and the offset and no-input sample
-runs at the lowest priority), so the run alone takes less. `signoff/mixer.toml` ended in
-SIGNOFF PASS, and `signoff/sensor.toml` in SIGNOFF FAIL on `wdac_gain_spread_1ghz` (the
-unit-source diode at a quarter of its current, restored since) and `iq_balance` at slow
-(RF phase 100 degrees, since moved), besides the rows of the model and of the controller
-bench around it, which are listed. `make test` stops at the first configuration that
-fails, so `signoff/wdac.toml` did not run in it. CPU minutes by bench, read from the
-processes' CPU time every 5 s (about 405 in all):
+The clean-clone run of `.ci/run` on commit 17232cd, with an empty HOME and nothing else on
+the machine, took 56.5 minutes (3,391 s) on the 8 cores and ended in SIGNOFF PASS for
+`signoff/mixer.toml`, `signoff/sensor.toml` and `signoff/wdac.toml`. CPU minutes by bench,
+read from the CPU time of the ngspice and vvp processes in the run folders every 5 s (about
+415 in all; the Python drivers and the flow, which runs in its own folder, are not in it):
 
 | Bench | CPU minutes |
 |---|---|
-| `sense`, 15 readings and 6 LO buffer runs | 277.6 (about 18 a reading) |
-| `offset`, 10 samples | 46.3 (4.6 a sample) |
-| `sat_stop`, 3 corners, and the planted satdet fault | 17.6 |
-| `wdac_gain`, 3 corners at reltol 1e-3 | 16.8; at reltol 1e-4, as now, about 3 times as much |
-| `comparator_offset`, 10 samples of both comparators | 13.3 |
-| `if_common_mode`, 3 corners of 9 supply and temperature points | 6.7 |
-| `flow` | 6.2 |
-| `comparator_kickback` | 4.7 |
-| `wdac_headroom` | 4.4 |
-| `cdac_settle` | 4.2 |
-| `lo_buffer` | 1.7 |
-| `comparator_decision`, `satdet_threshold`, `sat_recovery`, `logic`, `mixer_lag` | 1.4 |
-| `signoff/mixer.toml` (DRC, LVS, extraction, rows), pytest, layouts | about 5 |
+| `sense`, 15 readings, 6 LO buffer runs and the model's block runs at 3 corners | 251.8 |
+| `model`, 3 corners and 10 samples | 70.6 |
+| `offset`, 10 samples | 42.2 |
+| `wdac_gain`, 3 corners at reltol 1e-4 | 18.4 |
+| `sat_stop`, 3 corners | 8.0 |
+| `comparator_offset`, 10 samples of both comparators | 7.9 |
+| `if_common_mode` | 2.8 |
+| `wdac_headroom`, `comparator_kickback`, `cdac_settle` | 2.4, 2.3, 2.0 |
+| `logic` (three Icarus benches) and the planted faults | 1.0 and 1.0 |
+| `lo_buffer`, `comparator_decision`, `satdet_threshold`, `signoff/mixer.toml`, `signoff/wdac.toml` | 1.3 |
 
-The run of commit ef4b22f, with nothing else on the machine, took 46 minutes (344.5 CPU
-minutes).
+The earlier run of commit ef4b22f, also alone on the machine, took 46 minutes (344.5 CPU
+minutes) with a third of the model's rows not yet built.
 
 ## Use
 
