@@ -69,6 +69,9 @@ has failures that are all listed in `signoff/pending` with their reasons. `make 
 
 ## Results
 
+The datasheet (`doc/datasheet.rst`) gathers the key parameters, pins, operating conditions,
+overload and power against LO frequency from the CI run of commit 17232cd.
+
 Every reading and block bench simulates the extracted netlists of the drawn wdac and mixer,
 and the other blocks as schematics. The extracted columns come from the clean-clone run of
 `.ci/run` on commit b3e7a17 (see CI time below). Two things changed after that run, and the
