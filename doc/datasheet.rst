@@ -291,6 +291,34 @@ taken from the codes less the no-input codes.
      - 208/24, 131.0, 1
      - 232/46, 132.6, 1
 
+Whole-core readings on the extracted core at typical, at the same LO, mode and RF phase, less
+the no-input reading (127/127), run by hand with the reading deck and the cells of commit
+17232cd beside the model of the CI run. The controller in these readings was built with the
+earlier level of 6400 LSB², which both strong readings exceed as they exceed 5670.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input (dBm)
+     - Extracted core, codes / LSB / OVF
+     - Model, codes / LSB / OVF
+   * - -25
+     - 133/120, 9.2, 0
+     - 133/120, 9.2, 0
+   * - -10
+     - 159/88, 50.4, 0
+     - 159/87, 51.2, 0
+   * - 0
+     - 207/43, 116.0, 1
+     - 201/38, 115.8, 1
+   * - +5
+     - 220/35, 130.8, 1
+     - 217/22, 138.3, 1
+
+At 0 dBm the magnitudes agree within 0.02 dB while the model's vector sits about 4 degrees
+from the transistors'. At +5 dBm the model reads 0.5 dB high, beyond its highest compression
+level of +3 dBm, where it carries the last step of its table on.
+
 Between the 1 dB compression point and full scale the codes still grow with the input, but
 more slowly, and OVF marks them. At the sense phase no component reaches 0 or 255 up to
 +5 dBm. SAT marks a saturated integrating node, which the locked corners do not reach: the
