@@ -52,6 +52,8 @@ XWFP fp 0 cparasitic c=20f
 XWFN fn 0 cparasitic c=20f
 
 * MIXERS, LO HELD, IF HELD AT ITS WINDOW LEVEL
+* The arrays are AC ground at these frequencies, so sources at if_level stand for them, and
+* the noise read is that of the first stage, the mirrors and the quads.
 VON on 0 {vdd}
 VOFF off 0 0
 VHALF half 0 {(1 - fw_sel)*vdd}
