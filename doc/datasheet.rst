@@ -20,6 +20,9 @@ Key parameters
 
 The LO is at 500 MHz, f_w is 500 kHz and the tone is on the LO at an RF phase of 98 degrees,
 unless the row names other conditions. Minimum and maximum are over the three corners.
+Analog power is what VDDA draws, averaged over a reading, and it includes the LO buffers
+inside the core. The 10 uA IBIAS reference, the LO, the clocks and the controller on VDDD
+come from their own sources and are not counted.
 
 .. list-table::
    :header-rows: 1

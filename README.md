@@ -42,7 +42,7 @@ LO, over the typical, slow and fast corners. The datasheet gives the conditions 
 | Dynamic range, f_w = 250 kHz, 0.1 to 1.0 GHz (dB) | 44.3 | 45.8 | 45.8 | model, noise from .noise |
 | Input 1 dB compression (dBm) | -6.4 | -5.7 | -4.5 | model |
 | No-input offset, 10 samples (LSB) | 0.5 | | 2.5 | extracted core |
-| Analog power, LO at 500 MHz / 1 GHz (uW) | | 343.5 / 396.5 | | extracted core, typical |
+| Analog power, LO at 500 MHz / 1 GHz (uW) | | 343.5 / 396.5 | | extracted core, typical, VDDA alone (datasheet) |
 | Reading time, 500 / 250 kHz mode (us) | | 2.47 / 4.47 | | controller |
 
 ## Pins
